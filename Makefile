@@ -1,0 +1,47 @@
+# Grunion-RX build and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER ?= tt
+
+.PHONY: all logic pattern chain test unit signoff pending clean
+
+all: logic pattern
+
+# LOGIC FOR D_COSIM
+logic: build/sar_cal.vvp
+
+build/sar_cal.vvp: rtl/sar_cal_cosim.sv rtl/sar_cal.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ rtl/sar_cal_cosim.sv rtl/sar_cal.sv
+
+# CHAIN PATTERN
+pattern: benches/chain_pattern.inc
+
+benches/chain_pattern.inc: tools/prbs7.py
+	$(PYTHON) tools/prbs7.py > $@
+
+# WHOLE LANE AT ONE CORNER
+chain: all
+	$(SIGNOFF) sim signoff/grunion.toml chain --corner $(CORNER)
+
+# TESTS AND SIGN-OFF
+test: unit pending signoff
+
+unit: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

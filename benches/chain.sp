@@ -1,0 +1,39 @@
+Grunion-RX chain: power-up, calibration and a PRBS7 pattern
+.include spice/grunion_rx.sp
+.include benches/sar_cosim.inc
+.include benches/chain_pattern.inc
+
+* SUPPLY RAMP, RESET RELEASED AT SUPPLY-VALID
+vsupply vdd 0 pwl(0 0 500n {vdd})
+vrst rst_n 0 pwl(0 0 500n 0 500.1n {vdd})
+
+* CLOCK THROUGH ITS SOURCE RESISTANCE
+vclk clk_src 0 pulse(0 {vdd} 500n 100p 100p 9.9n 20n)
+rclk clk_src clk 50
+
+* PHOTODIODES
+cpd_p inp 0 200f
+cpd_n inn 0 200f
+
+xdut inp inn outp outn clk cmp_en trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 grunion_rx
+xsar rst_n clk cmp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en done sar_cal_logic
+
+.control
+set num_threads=1
+save outp outn done trim5 trim4 trim3 trim2 trim1 trim0
+tran 20p 2.2u 0 20p
+
+* CALIBRATION RESULT BEFORE THE PATTERN
+let half = 0.5*v(done)[length(v(done))-1]
+let bits = (v(trim5) gt half)*32 + (v(trim4) gt half)*16 + (v(trim3) gt half)*8 + (v(trim2) gt half)*4 + (v(trim1) gt half)*2 + (v(trim0) gt half)
+meas tran code find bits at=2.0u
+let vdiff = v(outp) - v(outn)
+meas tran offset_v find vdiff at=2.0u
+let offset_mv = offset_v*1e3
+echo "offset_mv = $&offset_mv"
+
+set wr_singlescale
+set wr_vecnames
+wrdata chain_wave.txt v(outp)-v(outn) v(done)
+.endc
+.end

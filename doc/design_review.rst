@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had no part in it. They worked cases by hand
+from the kit's model parameters and ran no simulation. A second reading of the plan added two cases (9 and
+10). Every fix below is in the design. No limit of the specification was eased.
+
+Each serious finding is held by a row of the specification at the corner named. A row that is not met yet
+stands in the pending list with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 1
+     - With the amplifier's bandwidth set equal to the input pole, the MIM Cc is 11% low at ff_cold and one
+       non-dominant pole near 1.5 GHz leaves 39 to 43 degrees in the main loop.
+     - serious
+     - Cc is sized at ff_cold from the three-pole loop for at least 55 degrees (GBW about 0.83 of the input
+       pole there), and the non-dominant poles are kept above 4 GHz.
+     - row pm_main at ff_cold, bench loop
+   * - 2
+     - res_high_po is 15% low at the low resistor corner and falls another 3% at -40 C, so Rf is about 17%
+       below typical at ff_cold. With a loop gain of 16 to 20 the transimpedance is 67.6 to 68.0 dBohm.
+     - serious
+     - Rf is about 1.65 kOhm at tt, so that it is about 1.37 kOhm at ff_cold. The loop gain is taken from the
+       lvt pairs' own gm/Id and ro. Bandwidth is checked at ss_hot, where Rf is highest.
+     - row transimpedance at ff_cold, bench ac
+   * - 3
+     - In common mode each Miller Cc loads the stage 1 output against the stage 2 output, which CMFB2 holds,
+       so the stage 1 output CM node has a pole near 60 to 90 MHz. A plain OTA crosses at 250 to 700 MHz and
+       both CMFB loops ring or oscillate.
+     - serious
+     - Each CMFB amplifier has its own dominant pole, a MIM at its output, for a crossover of 15 to 25 MHz.
+       Each loop is measured with the other loops closed.
+     - rows pm_cmfb1 and pm_cmfb2 at every corner, bench loop
+   * - 4
+     - Fixes 1 and 2 lower the loop gain at 100 MHz. At ss_cold the overdrive of stage 1 is smallest and the
+       estimated HD3 is -39 dBc.
+     - serious
+     - Stage 1 has res_high_po source degeneration that keeps its effective overdrive at 0.2 V or more at
+       ss_cold. HD3 is budgeted at all four corners.
+     - row hd3 at ss_cold, bench hd3
+   * - 5
+     - The beta multiplier's current goes as 1/(mu R^2), so the load drop is about 0.35 V at ss_cold and
+       0.55 V at ss_hot. A standard PMOS diode load then puts the CMFB amplifier's input pair in triode at
+       ss_cold.
+     - minor
+     - The levels table covers ss_cold and ss_hot. The CMFB amplifier loads are pfet_01v8_lvt. The trim range
+       is checked at ss_cold, where the step is smallest.
+     - rows pm_cmfb1, pm_cmfb2 and trim_range at ss_cold, benches loop and cal
+   * - 6
+     - A SAR that acts on the rising clock edge samples the decision made two edges earlier. With a +2 mV
+       offset it ends at code 48 and leaves -14.5 mV.
+     - minor
+     - sar_cal samples cmp and updates the code and cmp_en on the falling edge. cmp_en therefore falls while
+       the comparator is in reset.
+     - rows chain_typical, chain and offset_residual, benches chain and cal
+   * - 7
+     - A SAR ends on the last code before the comparator trips, so the quantisation residual is one-sided,
+       up to a whole step.
+     - minor
+     - The residual budget carries 1.0 mV of quantisation, 6.0 mV in all against 8 mV.
+     - row offset_residual, bench cal
+   * - 8
+     - The benches as first planned took about 110 CPU minutes, about 70 minutes of CI on 2 cores.
+     - minor
+     - The cal bench starts from the operating point and ends 100 ns after done, and the comparator's trip
+       point is found by bisection on a fixed input.
+     - the CI run's own time, recorded with each landing
+   * - 9
+     - Reset can be released while the bias and the CMFB loops are still starting, or while the far end is
+       already sending. The comparator then decides on outputs near the supply, or on data bits of up to
+       126 mV against a trim range of about 33 mV, and a wrong code is held until the next reset.
+     - serious
+     - sar_cal waits a counted number of clock cycles after reset, longer than the bias and CMFB settling
+       measured in the chain bench, before its first decision. The photodiode current must be zero until
+       done rises. The chain bench releases reset at supply-valid.
+     - rows chain_typical and chain, bench chain
+   * - 10
+     - At 1.98 V and ff_cold both CMFB amplifier inputs sit near 1.58 V. A five-transistor OTA with an NMOS
+       pair cannot bring its output below the pair's source node, near 0.9 V, so it cannot pull the NMOS tail
+       gate to the 0.7 V that the tail needs. The loop loses its gain and the stage common mode falls.
+     - serious
+     - The CMFB amplifier is a current-mirror OTA, whose output reaches one saturation voltage above vss.
+     - rows pm_cmfb1 and pm_cmfb2 at ff_cold, bench loop, and the output common mode at ff_cold in bench ac
