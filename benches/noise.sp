@@ -1,0 +1,58 @@
+* Grunion-RX input-referred noise
+.include spice/grunion_rx.sp
+
+* KLU gives wrong .noise results, so the sparse solver is forced.
+.option sparse
+
+* SUPPLY AND PINS
+* Code 32 stands for the calibrated code: every DAC sink conducts at any code and only its side
+* changes, so the DAC noise and the operating point are the same to within a few codes.
+vdd vdd 0 {vdd}
+vclk clkd 0 0
+rclk clkd clk 50
+ven cmp_en 0 0
+vt5 trim5 0 {vdd}
+vt4 trim4 0 0
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+
+* PHOTODIODES
+ipdp 0 inp 0
+ipdn inn 0 0
+cpdp inp 0 200f
+cpdn inn 0 200f
+
+* DIFFERENTIAL TEST CURRENT
+* Into inp and out of inn, so the input-referred noise is per unit of differential current.
+iin inn inp dc 0 ac 1
+
+xdut inp inn outp outn clk cmp_en trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 grunion_rx
+
+* POLY NOISE CHECK
+* A lone res_high_po on its own net shows whether the kit's poly resistors make thermal noise
+* in this simulator. It is not connected to the lane.
+xrcheck check 0 0 sky130_fd_pr__res_high_po w=2 l=8.92
+icheck 0 check dc 1u ac 1
+
+.control
+set num_threads=1
+
+* POLY NOISE, AGAINST HALF THE THERMAL FLOOR AT -40 C
+noise v(check) icheck dec 20 1meg 250meg 1
+let r_check = onoise_total / inoise_total
+let floor_na = 1e9 * sqrt(4 * 1.380649e-23 * 233.15 * 249e6 / r_check)
+let check_na = 1e9 * inoise_total
+print r_check floor_na check_na
+if check_na < 0.5 * floor_na
+  echo "error: res_high_po shows no thermal noise, so no noise figure is printed"
+  quit 1
+end
+
+* LANE
+noise v(outp, outn) iin dec 50 1meg 250meg 1
+let in_rms_na = 1e9 * inoise_total
+print in_rms_na
+.endc
+.end
