@@ -12,7 +12,7 @@
 .model sar_cal_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=100p t_fall=100p
 
-* vector MSB first
+* first node of each vector is its MSB
 ain [rst_n clk cmp] [rst_n_d clk_d cmp_d] sar_cal_in
 asar [rst_n_d clk_d cmp_d]
 + [done_d cmp_en_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] sar_cal_rtl
