@@ -16,6 +16,6 @@ xnm dm dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xno out dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xnm
 
 * DOMINANT POLE
-xcm out vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF for a 15 to 25 MHz crossover
+xcm out vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; 1.5 pF for a crossover near 20 MHz, bottom plate on vss
 
 .ends cmfb_amp

@@ -23,11 +23,12 @@ xcmfb1 cm1 vref1 cmc1 nbias vdd vss cmfb_amp
 xcmfb2 cm2 vref2 cmc2 nbias vdd vss cmfb_amp
 
 * ESTIMATED WIRE LOAD
-cwip inp vss 5f
-cwin inn vss 5f
-cwmp midp vss 10f
-cwmn midn vss 10f
-cwop outp vss 10f
-cwon outn vss 10f
+* The mid nets also carry the Cc bottom plates.
+cwip inp vss 5f ; estimated wire load
+cwin inn vss 5f ; estimated wire load
+cwmp midp vss 20f ; estimated wire load
+cwmn midn vss 20f ; estimated wire load
+cwop outp vss 10f ; estimated wire load
+cwon outn vss 10f ; estimated wire load
 
 .ends tia_core

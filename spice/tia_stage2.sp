@@ -9,8 +9,8 @@ xm2p outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 ad=17.4 as=17.4 p
 xm2n outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; matches xm2p
 
 * MILLER COMPENSATION
-xccp inp ccp sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; Cc 1.6 pF, bottom plate on the stage 1 output
-xccn inn ccn sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; matches xccp
+xccp ccp inp sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; Cc 1.6 pF, bottom plate on the stage 1 output
+xccn ccn inn sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; matches xccp
 xrzp ccp outn vss sky130_fd_pr__res_high_po w=4 l=0.58 ; Rz 150 Ohm, moves the zero into the left half-plane
 xrzn ccn outp vss sky130_fd_pr__res_high_po w=4 l=0.58 ; matches xrzp
 
