@@ -26,9 +26,10 @@ set num_threads=1
 save outp outn
 ac dec 50 1meg 10g
 let zt_db = db(v(outp) - v(outn))
-meas ac zt_10meg_dbohm find zt_db at=10meg
-let edge_db = zt_10meg_dbohm - 3
+meas ac zt_10meg find zt_db at=10meg
+let edge_db = zt_10meg - 3
 meas ac f3db_hz when zt_db = edge_db fall=1
+let zt_10meg_dbohm = zt_10meg
 let bw_mhz = f3db_hz / 1e6
 print zt_10meg_dbohm bw_mhz
 .endc

@@ -29,11 +29,7 @@ save @m.xdut.xlane.xbias.xmb.msky130_fd_pr__nfet_01v8[id]
 tran 10n 12u uic
 let bias = @m.xdut.xlane.xbias.xmb.msky130_fd_pr__nfet_01v8[id]
 meas tran bias_end find bias at=12u
-if bias_end > 10u
-  let started = 1
-else
-  let started = 0
-end
+let started = bias_end gt 10u
 print started
 .endc
 .end
