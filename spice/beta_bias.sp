@@ -23,7 +23,7 @@ xmd ndac ndac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=2 ps=
 * COMMON-MODE REFERENCES
 xr1 vdd vref1 vss sky130_fd_pr__res_high_po w=1 l=75.68 ; replica of 23 stage 1 loads in parallel
 xn1 vref1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one bias unit
-xr2 vdd vref2 vss sky130_fd_pr__res_high_po w=1 l=75.68 ; replica of 38 stage 2 loads in parallel
+xr2 vdd vref2 vss sky130_fd_pr__res_high_po w=1 l=69.53 ; replica of 38 stage 2 loads in parallel
 xn2 vref2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one bias unit
 
 .ends beta_bias

@@ -15,7 +15,7 @@ xrfn fbn inp vss sky130_fd_pr__res_high_po w=2 l=9.35 ; matches xrfp
 * COMMON-MODE SENSE
 xrs1p midp cm1 vss sky130_fd_pr__res_high_po w=0.69 l=51.9 ; 25 kOhm, 23 RL1
 xrs1n midn cm1 vss sky130_fd_pr__res_high_po w=0.69 l=51.9 ; matches xrs1p
-xrs2p outp cm2 vss sky130_fd_pr__res_high_po w=0.69 l=41.3 ; 20 kOhm, 30 RL2
+xrs2p outp cm2 vss sky130_fd_pr__res_high_po w=0.69 l=41.3 ; 20 kOhm, 33 RL2
 xrs2n outn cm2 vss sky130_fd_pr__res_high_po w=0.69 l=41.3 ; matches xrs2p
 
 * CMFB AMPLIFIERS

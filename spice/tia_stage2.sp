@@ -1,8 +1,8 @@
 .subckt tia_stage2 inp inn outp outn cmg nbias vdd vss
 
 * LOADS
-xrlp vdd outp vss sky130_fd_pr__res_high_po w=3 l=4.83 ; 660 Ohm, 0.5 V at 0.76 mA
-xrln vdd outn vss sky130_fd_pr__res_high_po w=3 l=4.83 ; matches xrlp
+xrlp vdd outp vss sky130_fd_pr__res_high_po w=3 l=4.32 ; 605 Ohm, 0.46 V at 0.76 mA leaves stage 1 tail headroom at ss_hot
+xrln vdd outn vss sky130_fd_pr__res_high_po w=3 l=4.32 ; matches xrlp
 
 * PAIR
 xm2p outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; gm/Id near 12, l=0.25 for output resistance
