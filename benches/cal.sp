@@ -22,7 +22,7 @@ xsar rst_n clk cmp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en done sar_cal_logic
 .control
 set num_threads=1
 save outp outn cmp_en done trim5 trim4 trim3 trim2 trim1 trim0
-tran 50p 900n 0 50p
+tran 50p 950n 0 50p
 
 * UNTRIMMED: RESET CODE, JUST BEFORE THE COMPARATOR IS ENABLED
 let vdiff = v(outp) - v(outn)
