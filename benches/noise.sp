@@ -1,7 +1,7 @@
 * Grunion-RX input-referred noise
 .include spice/grunion_rx.sp
 
-* KLU gives wrong .noise results, so the sparse solver is forced.
+* The sparse solver is forced because KLU gives wrong .noise results.
 .option sparse
 
 * SUPPLY AND PINS

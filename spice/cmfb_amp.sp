@@ -2,7 +2,7 @@
 
 * INPUT PAIR
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one bias unit, 20 uA
-xma da cm tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt keeps the tail in saturation at ss_hot
+xma da cm tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA, lvt keeps the tail in saturation at ss_hot
 xmb db vref tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xma
 
 * LOADS

@@ -5,7 +5,7 @@ xrlp vdd outp vss sky130_fd_pr__res_high_po w=2 l=5.47 ; 1.09 kOhm, 0.5 V at 0.4
 xrln vdd outn vss sky130_fd_pr__res_high_po w=2 l=5.47 ; matches xrlp
 
 * INPUT PAIR
-xm1p outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; small for input capacitance, lvt for tail headroom
+xm1p outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; gm/Id near 12 at 0.46 mA, kept small for input capacitance, lvt for tail headroom
 xm1n outp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; matches xm1p
 
 * SOURCE DEGENERATION
