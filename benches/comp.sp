@@ -1,0 +1,6 @@
+* StrongARM comparator offset by bisection
+.include ../spice/strongarm.sp
+.include bisect_comp.inc
+
+xdut inp inn clk cmp_en cmp vdd 0 strongarm
+.end
