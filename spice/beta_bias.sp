@@ -17,8 +17,10 @@ xp3 nbias pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58
 xmb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the bias unit the core tails mirror
 
 * DAC UNIT BIAS
-xp4 ndac pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=3 ad=0.15 as=0.15 pd=2 ps=2 ; about 1/60 of xp1 for 0.32 uA
-xmd ndac ndac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=2 ps=2 ; the DAC unit sink, same current density as xmb
+* The 63 sink gates hold about 2 pF. A lone unit at 0.32 uA took over 4 us to charge them
+* after power-up, so the reference runs 32 units in parallel.
+xp4 ndac pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; half of xp1, 10 uA
+xmd ndac ndac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=32 ad=0.15 as=0.15 pd=2 ps=2 ; 32 DAC units at Iu each, stiff enough to charge the sink gates in about 0.3 us
 
 * COMMON-MODE REFERENCES
 xr1 vdd vref1 vss sky130_fd_pr__res_high_po w=1 l=75.68 ; replica of 23 stage 1 loads in parallel
