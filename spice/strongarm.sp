@@ -23,10 +23,10 @@ xin_n3 dinn inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=1
 xin_n4 dinn inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xin_p1
 
 * REGENERATIVE LATCH
-xlat_np outn outp dinp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; its threshold mismatch reaches the input at a fifth, 0.5 mV
+xlat_np outn outp dinp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; its threshold mismatch reaches the input at about a sixth, 0.4 mV
 xlat_nn outp outn dinn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xlat_np
-xlat_pp outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; conducts only late in regeneration, so its mismatch hardly counts
-xlat_pn outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xlat_pp
+xlat_pp outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; lvt keeps latch gain at ss_cold, where standard Vtn + |Vtp| nears 1.62 V, area for 0.1 mV at the input
+xlat_pn outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matches xlat_pp
 
 * PRECHARGE
 xpre_op outp clkg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; resets well within the 10 ns low phase
@@ -37,12 +37,12 @@ xpre_dn dinn clkg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * LATCH BUFFERS
 * Two inverters a side keep the SR latch off outn and outp. Its input load depends on the stored
 * state and would add an offset that follows the previous decision.
-xbuf_pn1 setp outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum inverter, light on the latch node
-xbuf_nn1 setp outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum inverter
+xbuf_pn1 setp outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak side of a low-threshold inverter, so the losing node's dip does not trip it
+xbuf_nn1 setp outn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; strong side of the low-threshold inverter
 xbuf_pn2 setn setp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum inverter
 xbuf_nn2 setn setp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum inverter
-xbuf_pp1 rstp outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matches xbuf_pn1
-xbuf_np1 rstp outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; matches xbuf_nn1
+xbuf_pp1 rstp outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; matches xbuf_pn1
+xbuf_np1 rstp outp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matches xbuf_nn1
 xbuf_pp2 rstn rstp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matches xbuf_pn2
 xbuf_np2 rstn rstp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; matches xbuf_nn2
 
