@@ -1,7 +1,7 @@
 .subckt strongarm inp inn clk cmp_en cmp vdd vss
 
 * CLOCK GATE
-xgate_pa clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND into one inverter, short gate
+xgate_pa clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the NAND drives one inverter only
 xgate_pb clkb cmp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xgate_pa
 xgate_na clkb clk gate_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair, wider than one inverter device
 xgate_nb gate_mid cmp_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xgate_na
