@@ -26,7 +26,6 @@ tran 50p 950n 0 50p
 
 * UNTRIMMED: RESET CODE, JUST BEFORE THE COMPARATOR IS ENABLED
 let vdiff = v(outp) - v(outn)
-let half = 0.5*v(vdd)
 meas tran t_enable when v(cmp_en)=0.9 rise=1
 meas tran untrimmed find vdiff at=t_enable
 let offset_untrimmed_mv = abs(untrimmed)*1e3
