@@ -78,14 +78,17 @@ stands in the pending list with its best figure.
        already sending. The comparator then decides on outputs near the supply, or on data bits of up to
        126 mV against a trim range of about 33 mV, and a wrong code is held until the next reset.
      - serious
-     - sar_cal waits a counted number of clock cycles after reset, longer than the bias and CMFB settling
-       measured in the chain bench, before its first decision. The photodiode current must be zero until
-       done rises. The chain bench releases reset at supply-valid.
-     - rows chain_typical and chain, bench chain
+     - sar_cal waits 32 clock cycles after reset, longer than the bias, DAC and CMFB settling measured in the
+       chain bench, before its first decision. The photodiode current must be zero until done rises, as the
+       ports table says. The chain bench releases reset at supply-valid. Light during calibration is a rule
+       of use and no circuit catches it.
+     - rows chain_typical, chain and the project's own cal_wait (wait margin of at least 100 ns), bench chain
    * - 10
      - At 1.98 V and ff_cold both CMFB amplifier inputs sit near 1.58 V. A five-transistor OTA with an NMOS
        pair cannot bring its output below the pair's source node, near 0.9 V, so it cannot pull the NMOS tail
        gate to the 0.7 V that the tail needs. The loop loses its gain and the stage common mode falls.
      - serious
-     - The CMFB amplifier is a current-mirror OTA, whose output reaches one saturation voltage above vss.
-     - rows pm_cmfb1 and pm_cmfb2 at ff_cold, bench loop, and the output common mode at ff_cold in bench ac
+     - The CMFB amplifier is a current-mirror OTA, whose output reaches one saturation voltage above vss. It
+       was built that way from the start, so the five-transistor version was not simulated.
+     - the project's own rows cmfb1_level and cmfb2_level (sensed common mode within 10 mV of its reference)
+       at every corner, bench levels, and rows pm_cmfb1 and pm_cmfb2

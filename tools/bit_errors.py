@@ -1,37 +1,15 @@
-import os
 import sys
 
 import numpy as np
 
 import prbs7
+from wavefile import read_table, wave_path
 
 DONE_HIGH = 0.8  # V, below half of the lowest supply (1.62 V)
 
 
-def wave_path(name):
-    # Sign-off starts post scripts in the project root and leaves the deck's files in
-    # its run folder, so a relative name is taken from there when it is set.
-    run_folder = os.environ.get("SIGNOFF_DIR")
-    if run_folder and not os.path.isabs(name):
-        return os.path.join(run_folder, name)
-    return name
-
-
 def read_wave(path):
-    with open(path) as file:
-        lines = [line.split() for line in file if line.strip()]
-    if len(lines) < 3:
-        raise ValueError(f"{path}: no data")
-    header, rows = lines[0], lines[1:]
-    if len(header) != 3 or header[0] != "time":
-        raise ValueError(f"{path}: expected columns time, output, done, found {header}")
-    if any(len(row) != 3 for row in rows):
-        raise ValueError(f"{path}: a row does not have 3 columns")
-    data = np.array(rows, dtype=float)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: value not finite")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise ValueError(f"{path}: time goes backwards")
+    header, data = read_table(path, 3, "time")
     return data[:, 0], data[:, 1], data[:, 2]
 
 

@@ -1,35 +1,17 @@
-import os
 import sys
 
 import numpy as np
 
+from wavefile import read_table, wave_path
+
 LOOPS = ["main", "cmfb1", "cmfb2"]
-
-
-def wave_path(name):
-    # Sign-off starts post scripts in the project root and leaves the deck's files in
-    # its run folder, so a relative name is taken from there when it is set.
-    run_folder = os.environ.get("SIGNOFF_DIR")
-    if run_folder and not os.path.isabs(name):
-        return os.path.join(run_folder, name)
-    return name
 
 
 def read_probes(path):
     # wrdata writes a complex vector as two columns under one name, real then imaginary
-    with open(path) as file:
-        lines = [line.split() for line in file if line.strip()]
-    if len(lines) < 3:
-        raise ValueError(f"{path}: no data")
-    header, rows = lines[0], lines[1:]
-    if (len(header) != 5 or header[0] != "frequency"
-            or header[1] != header[2] or header[3] != header[4]):
+    header, data = read_table(path, 5, "frequency")
+    if header[1] != header[2] or header[3] != header[4]:
         raise ValueError(f"{path}: expected frequency and two complex vectors, found {header}")
-    if any(len(row) != 5 for row in rows):
-        raise ValueError(f"{path}: a row does not have 5 columns")
-    data = np.array(rows, dtype=float)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: value not finite")
     if data[0, 0] <= 0 or np.any(np.diff(data[:, 0]) <= 0):
         raise ValueError(f"{path}: frequency not positive and rising")
     return data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]

@@ -25,3 +25,24 @@ In the first chain run the calibration ended at code 0 with 0.9 mV left at tt. T
 single unit at 0.32 uA, and it took over 4 us to charge the 63 sink gates (about 2 pF) after power-up, so the
 search ran with no trim current. The reference now runs 32 units in parallel at 10 uA, and settles about
 100 ns after the supply ramp at tt.
+
+## Comparator offset of 11 mV and hysteresis
+The first StrongARM showed an 11 mV systematic offset and a hysteresis after each decision. The SR latch
+loaded the two internal nodes differently depending on its stored state. Two buffer inverters a side now sit
+between the StrongARM and the latch.
+
+## Comparator offset sigma of 3.4 mV
+The NMOS latch's mismatch reached the input at 0.41 V per V, because the input pair ran at a high overdrive.
+A weak tail, a wider pair and a larger latch bring that share to 0.16 V per V, and the sigma to about 1.5 mV.
+
+## Current through a metastable latch while disabled
+At the operating point the SR latch sat half-way and drew 28 uA. A low cmp_en now also clears the latch, so
+cmp reads 0 while the comparator is disabled. sar_cal samples cmp only while cmp_en is high.
+
+## No decision at ss_cold
+With a standard PMOS latch, Vtn plus |Vtp| comes close to the 1.62 V supply at ss_cold and the latch had
+almost no gain, so a 1 uV input gave no decision within 10 ns. The PMOS latch is now pfet_01v8_lvt.
+
+## Glitch on cmp
+Both StrongARM outputs dipped below the buffer threshold for a moment and cmp glitched. The lvt latch and
+first buffers with a low threshold removed it.
