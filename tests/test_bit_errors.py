@@ -1,13 +1,12 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from tool_runner import run_tool
+
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "tools" / "bit_errors.py"
 sys.path.insert(0, str(ROOT / "tools"))
 import prbs7  # noqa: E402
 
@@ -16,11 +15,7 @@ BIT_COUNT = 64
 
 
 def run(*args, cwd, signoff_dir=None):
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if signoff_dir is not None:
-        env["SIGNOFF_DIR"] = str(signoff_dir)
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], cwd=cwd, env=env,
-                          capture_output=True, text=True, timeout=60)
+    return run_tool("bit_errors.py", *args, cwd=cwd, signoff_dir=signoff_dir)
 
 
 def figure(result):

@@ -1,22 +1,15 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "tools" / "harmonics.py"
+from tool_runner import run_tool
+
 F0 = 100e6
 START = 100e-9
 WINDOW = ["--f0", "100e6", "--start", "100e-9", "--periods", "10"]
 
 
 def run(*args, cwd):
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], cwd=cwd, env=env,
-                          capture_output=True, text=True, timeout=60)
+    return run_tool("harmonics.py", *args, cwd=cwd)
 
 
 def figures(result):

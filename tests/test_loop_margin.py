@@ -1,20 +1,13 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "tools" / "loop_margin.py"
+from tool_runner import run_tool
+
 FREQUENCY = np.logspace(3, 10, 701)
 
 
 def run(*args, cwd):
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], cwd=cwd, env=env,
-                          capture_output=True, text=True, timeout=60)
+    return run_tool("loop_margin.py", *args, cwd=cwd)
 
 
 def figures(result):

@@ -1,23 +1,16 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "tools" / "settle_margin.py"
+from tool_runner import run_tool
 
 RELEASE = 500e-9
 ENABLE = 1.2e-6
 
 
 def run(path, release=RELEASE):
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    return subprocess.run([sys.executable, str(SCRIPT), str(path), "--release", str(release)],
-                          env=env, capture_output=True, text=True, timeout=60)
+    return run_tool("settle_margin.py", path, "--release", release)
 
 
 def figures(result):
