@@ -30,13 +30,13 @@ def fails(result):
 
 
 def write_wave(path, bits=None, flipped=(), sign=1.0, done_at=1.0e-6, supply=1.8, stop=None,
-               bit_time=BIT_TIME):
-    # A received wave 0.3 ns late with a 0.4 ns edge, 5 mV of noise-free swing
+               bit_time=BIT_TIME, delay=0.3e-9):
+    # A received wave late by delay with a 0.4 ns edge, 5 mV of noise-free swing
     bits = np.array(prbs7.prbs7(BIT_COUNT) if bits is None else bits)
     bits[list(flipped)] ^= 1
     stop = prbs7.PATTERN_START + BIT_COUNT * bit_time + 50e-9 if stop is None else stop
     time = np.arange(0.0, stop, 37e-12)
-    index = np.floor((time - prbs7.PATTERN_START - 0.3e-9) / bit_time).astype(int)
+    index = np.floor((time - prbs7.PATTERN_START - delay) / bit_time).astype(int)
     level = np.where(bits[np.clip(index, 0, BIT_COUNT - 1)] == 1, 5e-3, -5e-3)
     level[(index < 0) | (index >= BIT_COUNT)] = 0.0
     output = sign * np.convolve(level, np.ones(11) / 11, mode="same")
@@ -53,6 +53,24 @@ def test_clean_wave(tmp_path):
 def test_three_flipped_bits(tmp_path):
     path = write_wave(tmp_path / "w.txt", flipped=(0, 17, 63))
     assert figure(run(path, cwd=tmp_path)) == 3
+
+
+@pytest.mark.parametrize("delay", [1.0e-9, 1.5e-9])
+def test_late_output_sampled_at_its_own_centres(tmp_path, delay):
+    # At 1 ns the output's edges fall on the input's bit centres
+    path = write_wave(tmp_path / "w.txt", delay=delay, stop=prbs7.PATTERN_START + 140e-9)
+    assert figure(run(path, cwd=tmp_path)) == 0
+
+
+def test_late_output_with_flipped_bits(tmp_path):
+    path = write_wave(tmp_path / "w.txt", delay=1.0e-9, flipped=(5, 40, 41),
+                      stop=prbs7.PATTERN_START + 140e-9)
+    assert figure(run(path, cwd=tmp_path)) == 3
+
+
+def test_late_inverted_wave(tmp_path):
+    path = write_wave(tmp_path / "w.txt", delay=1.0e-9, sign=-1.0, stop=prbs7.PATTERN_START + 140e-9)
+    assert figure(run(path, cwd=tmp_path)) == 64
 
 
 def test_inverted_wave(tmp_path):
