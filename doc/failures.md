@@ -46,3 +46,9 @@ almost no gain, so a 1 uV input gave no decision within 10 ns. The PMOS latch is
 ## Glitch on cmp
 Both StrongARM outputs dipped below the buffer threshold for a moment and cmp glitched. The lvt latch and
 first buffers with a low threshold removed it.
+
+## Bit errors at ss_hot from the sampling instant
+The first whole sign-off run counted 10 wrong bits at ss_hot. The bit-error check sampled at the input's bit
+centres, and at ss_hot the amplifier's output lags its input by about 0.9 ns, so the samples fell on the
+output's edges. The check now samples at the output's own bit centres, found from the median lag of its zero
+crossings, as a receiver's clock recovery would. The eye there is open by about 145 mV at ss_hot.
