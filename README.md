@@ -20,7 +20,39 @@ simulated in ngspice.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet) and from one run: `make test` in
+.ci/run on a clean clone of commit 6901c99, which ended in SIGNOFF OPEN after 538 s on 8 cores. Mismatch rows
+take 10 fixed seeds at each corner. Rows marked own are the project's, beside the specification's.
+
+| row | limit | unit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| chain | 0 | bits | 0 | 0 | 0 | 0 |
+| transimpedance | >= 68 | dBohm | 70.12 | 71.42 | 70.95 | 68.58 |
+| bandwidth | >= 250 | MHz | 387 | 295 | 313 | 516 |
+| noise | <= 150 (stretch 100) | nA | 44.2 | 46.0 | 37.1 | 41.8 |
+| pm_main | >= 50 | deg | 63.6 | 65.9 | 66.2 | 61.7 |
+| pm_cmfb1 | >= 50 | deg | 74.6 | 76.7 | 78.4 | 71.8 |
+| pm_cmfb2 | >= 50 | deg | 81.6 | 83.2 | 84.2 | 79.5 |
+| offset_residual, worst of 10 seeds | <= 8 | mV | 4.47 | 4.82 | 4.23 | 4.78 |
+| offset_untrimmed, worst of 10 seeds | reported | mV | 7.59 | 7.72 | 6.86 | 7.35 |
+| trim_range, least of 10 seeds | >= 1 | codes | 21 | 22 | 17 | 20 |
+| comparator_offset, sigma of 10 seeds | <= 2 | mV | 1.54 | 1.51 | 1.46 | 1.60 |
+| hd3 | <= -40 | dBc | -59.5 | -52.1 | -46.9 | -67.0 |
+| supply_current | <= 5 (tt) | mA | 2.75 | not required | not required | not required |
+| startup | >= 1 |  | 1 | 1 | 1 | 1 |
+| cmfb1_level (own) | <= 10 | mV | 0.64 | 0.58 | 0.66 | 0.51 |
+| cmfb2_level (own) | <= 10 | mV | 0.77 | 0.82 | 0.81 | 0.59 |
+| cal_wait (own) | >= 100 | ns | 606 | 521 | 452 | 664 |
+
+The remaining rows of the specification are not built yet and stand in signoff/pending: the model's HD3
+against the transistors and its HD5 (stretch), the SAR bench and reset test around the model, and the flow's
+violations and slack. Transimpedance, bandwidth and the three phase margins are due on the extracted layout
+of the core, which is not drawn yet, so their figures above are from the schematic with estimated wire loads.
+The noise figure comes from .noise with the comparator's clock stopped. With 10 seeds, the comparator's
+offsets run from -2.8 to +1.9 mV, and the 40 calibrations ended on codes 17 to 38 of 0 to 63.
+
+The narrowest margins are the transimpedance at ff_cold (0.58 dB), HD3 at ss_cold (6.9 dB) and the bandwidth
+at ss_hot (18%).
 
 ## Ports
 
