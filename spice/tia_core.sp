@@ -9,14 +9,17 @@ xs1 inp inn midp midn cmg1 nbias vdd vss tia_stage1
 xs2 midp midn outp outn cmg2 nbias vdd vss tia_stage2
 
 * FEEDBACK
-xrfp fbp inn vss sky130_fd_pr__res_high_po w=2 l=9.35 ; Rf 1.72 kOhm, crossed because each stage inverts
-xrfn fbn inp vss sky130_fd_pr__res_high_po w=2 l=9.35 ; matches xrfp
+* Two series units of the core's 2.85 um resistor a side, interleaved with the load units.
+xrfp1 fbp rfp vss sky130_fd_pr__res_high_po_2p85 l=6.4 ; 873 Ohm, two make Rf = 1.75 kOhm, crossed because each stage inverts
+xrfp2 rfp inn vss sky130_fd_pr__res_high_po_2p85 l=6.4 ; matches xrfp1
+xrfn1 fbn rfn vss sky130_fd_pr__res_high_po_2p85 l=6.4 ; matches xrfp1
+xrfn2 rfn inp vss sky130_fd_pr__res_high_po_2p85 l=6.4 ; matches xrfp1
 
 * COMMON-MODE SENSE
-xrs1p midp cm1 vss sky130_fd_pr__res_high_po w=0.69 l=51.9 ; 25 kOhm, 23 RL1
-xrs1n midn cm1 vss sky130_fd_pr__res_high_po w=0.69 l=51.9 ; matches xrs1p
-xrs2p outp cm2 vss sky130_fd_pr__res_high_po w=0.69 l=41.3 ; 20 kOhm, 33 RL2
-xrs2n outn cm2 vss sky130_fd_pr__res_high_po w=0.69 l=41.3 ; matches xrs2p
+xrs1p midp cm1 vss sky130_fd_pr__res_high_po_0p69 l=51.9 ; 25 kOhm, 23 RL1
+xrs1n midn cm1 vss sky130_fd_pr__res_high_po_0p69 l=51.9 ; matches xrs1p
+xrs2p outp cm2 vss sky130_fd_pr__res_high_po_0p69 l=41.3 ; 20 kOhm, 33 RL2
+xrs2n outn cm2 vss sky130_fd_pr__res_high_po_0p69 l=41.3 ; matches xrs2p
 
 * CMFB AMPLIFIERS
 xcmfb1 cm1 vref1 cmc1 nbias vdd vss cmfb_amp

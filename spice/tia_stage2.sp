@@ -1,21 +1,23 @@
 .subckt tia_stage2 inp inn outp outn cmg nbias vdd vss
 
 * LOADS
-xrlp vdd outp vss sky130_fd_pr__res_high_po w=3 l=4.32 ; 605 Ohm, 0.46 V at 0.76 mA leaves stage 1 tail headroom at ss_hot
-xrln vdd outn vss sky130_fd_pr__res_high_po w=3 l=4.32 ; matches xrlp
+xrlp1 vdd outp vss sky130_fd_pr__res_high_po_2p85 l=8.44 ; 1.1 kOhm, two make RL2 = 553 Ohm, 0.42 V at 0.76 mA leaves stage 1 tail headroom
+xrlp2 vdd outp vss sky130_fd_pr__res_high_po_2p85 l=9.34 ; matches xrlp1
+xrln1 vdd outn vss sky130_fd_pr__res_high_po_2p85 l=9.34 ; matches xrlp1
+xrln2 vdd outn vss sky130_fd_pr__res_high_po_2p85 l=9.34 ; matches xrlp1
 
 * PAIR
-xm2p outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; gm/Id near 12, l=0.25 for output resistance
-xm2n outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; matches xm2p
+xm2p outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 nf=12 l=0.25 ad=8.7 as=10.15 pd=63.48 ps=74.06 ; gm/Id near 12, l=0.25 for output resistance, 5 um fingers
+xm2n outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 nf=12 l=0.25 ad=8.7 as=10.15 pd=63.48 ps=74.06 ; matches xm2p
 
 * MILLER COMPENSATION
-xccp ccp inp sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; Cc 1.6 pF, bottom plate on the stage 1 output
-xccn ccn inn sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; matches xccp
-xrzp ccp outn vss sky130_fd_pr__res_high_po w=4 l=0.58 ; Rz 150 Ohm, moves the zero into the left half-plane
-xrzn ccn outp vss sky130_fd_pr__res_high_po w=4 l=0.58 ; matches xrzp
+xccp ccp inp sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; Cc 1.5 pF, bottom plate on the stage 1 output
+xccn ccn inn sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; matches xccp
+xrzp ccp outn vss sky130_fd_pr__res_high_po_5p73 l=1.37 ; Rz 150 Ohm, moves the zero into the left half-plane
+xrzn ccn outp vss sky130_fd_pr__res_high_po_5p73 l=1.37 ; matches xrzp
 
 * TAIL
-xtb tail nbias vss vss sky130_fd_pr__nfet_01v8 w=228 l=1 ad=66.12 as=66.12 pd=456.58 ps=456.58 ; 57 bias units, 3/4 of the tail
-xtc tail cmg vss vss sky130_fd_pr__nfet_01v8 w=76 l=1 ad=22.04 as=22.04 pd=152.58 ps=152.58 ; 19 units steered by CMFB2
+xtb tail nbias vss vss sky130_fd_pr__nfet_01v8 w=273.6 nf=57 l=1 ad=40.37 as=40.37 pd=295.2 ps=295.2 ; 57 bias units of 4.8/1, 3/4 of the tail
+xtc tail cmg vss vss sky130_fd_pr__nfet_01v8 w=91.2 nf=19 l=1 ad=13.92 as=13.92 pd=101.8 ps=101.8 ; 19 units steered by CMFB2
 
 .ends tia_stage2
