@@ -1,4 +1,4 @@
-Grunion-RX common-mode levels at the operating point
+Grunion-RX common-mode levels and saturation margins at the operating point
 .include spice/grunion_rx.sp
 
 * SUPPLY AND PHOTODIODES
@@ -21,6 +21,73 @@ vtrim0 trim0 0 0
 
 xdut inp inn outp outn clk cmp_en trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 grunion_rx
 
+* CORE REPLICAS
+* The extracted core's devices are renumbered, so each core device is copied here as one
+* finger of its own size and biased at its nodes' voltages from the first operating point.
+* Inputs of the pair replicas sit on one side of the pair only; at the operating point both
+* sides carry the same levels.
+xr_s1tb r_s1tb_d r_s1tb_g 0 0 sky130_fd_pr__nfet_01v8 w=4.8 nf=1 l=1
+xr_s1tc r_s1tc_d r_s1tc_g 0 0 sky130_fd_pr__nfet_01v8 w=4.8 nf=1 l=1
+xr_s1p r_s1p_d r_s1p_g r_s1p_s 0 sky130_fd_pr__nfet_01v8_lvt w=3 nf=1 l=0.18
+xr_s2tb r_s2tb_d r_s2tb_g 0 0 sky130_fd_pr__nfet_01v8 w=4.8 nf=1 l=1
+xr_s2tc r_s2tc_d r_s2tc_g 0 0 sky130_fd_pr__nfet_01v8 w=4.8 nf=1 l=1
+xr_s2p r_s2p_d r_s2p_g r_s2p_s 0 sky130_fd_pr__nfet_01v8_lvt w=5 nf=1 l=0.25
+xr_c1t r_c1t_d r_c1t_g 0 0 sky130_fd_pr__nfet_01v8 w=4.8 nf=1 l=1
+xr_c1a r_c1a_d r_c1a_g r_c1a_s 0 sky130_fd_pr__nfet_01v8_lvt w=4 nf=1 l=0.5
+xr_c1b r_c1b_d r_c1b_g r_c1b_s 0 sky130_fd_pr__nfet_01v8_lvt w=4 nf=1 l=0.5
+xr_c1o r_c1o_d r_c1o_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 nf=1 l=0.5
+xr_c1m r_c1m_d r_c1m_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 nf=1 l=0.5
+xr_c1n r_c1n_d r_c1n_g 0 0 sky130_fd_pr__nfet_01v8 w=2 nf=1 l=1
+xr_c2t r_c2t_d r_c2t_g 0 0 sky130_fd_pr__nfet_01v8 w=4.8 nf=1 l=1
+xr_c2a r_c2a_d r_c2a_g r_c2a_s 0 sky130_fd_pr__nfet_01v8_lvt w=4 nf=1 l=0.5
+xr_c2b r_c2b_d r_c2b_g r_c2b_s 0 sky130_fd_pr__nfet_01v8_lvt w=4 nf=1 l=0.5
+xr_c2o r_c2o_d r_c2o_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 nf=1 l=0.5
+xr_c2m r_c2m_d r_c2m_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 nf=1 l=0.5
+xr_c2n r_c2n_d r_c2n_g 0 0 sky130_fd_pr__nfet_01v8 w=2 nf=1 l=1
+
+vr_s1tb_d r_s1tb_d 0 0
+vr_s1tb_g r_s1tb_g 0 0
+vr_s1tc_d r_s1tc_d 0 0
+vr_s1tc_g r_s1tc_g 0 0
+vr_s1p_d r_s1p_d 0 0
+vr_s1p_g r_s1p_g 0 0
+vr_s1p_s r_s1p_s 0 0
+vr_s2tb_d r_s2tb_d 0 0
+vr_s2tb_g r_s2tb_g 0 0
+vr_s2tc_d r_s2tc_d 0 0
+vr_s2tc_g r_s2tc_g 0 0
+vr_s2p_d r_s2p_d 0 0
+vr_s2p_g r_s2p_g 0 0
+vr_s2p_s r_s2p_s 0 0
+vr_c1t_d r_c1t_d 0 0
+vr_c1t_g r_c1t_g 0 0
+vr_c1a_d r_c1a_d 0 0
+vr_c1a_g r_c1a_g 0 0
+vr_c1a_s r_c1a_s 0 0
+vr_c1b_d r_c1b_d 0 0
+vr_c1b_g r_c1b_g 0 0
+vr_c1b_s r_c1b_s 0 0
+vr_c1o_d r_c1o_d 0 0
+vr_c1o_g r_c1o_g 0 0
+vr_c1m_d r_c1m_d 0 0
+vr_c1m_g r_c1m_g 0 0
+vr_c1n_d r_c1n_d 0 0
+vr_c1n_g r_c1n_g 0 0
+vr_c2t_d r_c2t_d 0 0
+vr_c2t_g r_c2t_g 0 0
+vr_c2a_d r_c2a_d 0 0
+vr_c2a_g r_c2a_g 0 0
+vr_c2a_s r_c2a_s 0 0
+vr_c2b_d r_c2b_d 0 0
+vr_c2b_g r_c2b_g 0 0
+vr_c2b_s r_c2b_s 0 0
+vr_c2o_d r_c2o_d 0 0
+vr_c2o_g r_c2o_g 0 0
+vr_c2m_d r_c2m_d 0 0
+vr_c2m_g r_c2m_g 0 0
+vr_c2n_d r_c2n_d 0 0
+vr_c2n_g r_c2n_g 0 0
+
 * A CMFB amplifier that runs out of output range loses its gain, and the sensed
 * common mode then drifts off its reference by tenths of a volt.
 .control
@@ -34,5 +101,105 @@ echo "cm1_error_mv = $&cm1_error_mv"
 echo "cm2_error_mv = $&cm2_error_mv"
 echo "cmc1_v = $&cmc1_v"
 echo "cmc2_v = $&cmc2_v"
+
+* REPLICA BIAS
+let nbias = v(xdut.xlane.nbias)
+let s1tail = v(xdut.xlane.xcore.xs1.tail)
+let s2tail = v(xdut.xlane.xcore.xs2.tail)
+alter vr_s1tb_d dc = $&s1tail
+alter vr_s1tb_g dc = $&nbias
+alter vr_s1tc_d dc = $&s1tail
+alter vr_s1tc_g dc = $&cmc1_v
+let node = v(xdut.xlane.xcore.midn)
+alter vr_s1p_d dc = $&node
+let node = v(inp)
+alter vr_s1p_g dc = $&node
+let node = v(xdut.xlane.xcore.xs1.sp)
+alter vr_s1p_s dc = $&node
+alter vr_s2tb_d dc = $&s2tail
+alter vr_s2tb_g dc = $&nbias
+alter vr_s2tc_d dc = $&s2tail
+alter vr_s2tc_g dc = $&cmc2_v
+let node = v(outn)
+alter vr_s2p_d dc = $&node
+let node = v(xdut.xlane.xcore.midp)
+alter vr_s2p_g dc = $&node
+alter vr_s2p_s dc = $&s2tail
+
+let tail = v(xdut.xlane.xcore.xcmfb1.tail)
+let da = v(xdut.xlane.xcore.xcmfb1.da)
+let db = v(xdut.xlane.xcore.xcmfb1.db)
+let dm = v(xdut.xlane.xcore.xcmfb1.dm)
+let node = v(xdut.xlane.xcore.cm1)
+alter vr_c1t_d dc = $&tail
+alter vr_c1t_g dc = $&nbias
+alter vr_c1a_d dc = $&da
+alter vr_c1a_g dc = $&node
+alter vr_c1a_s dc = $&tail
+let node = v(xdut.xlane.vref1)
+alter vr_c1b_d dc = $&db
+alter vr_c1b_g dc = $&node
+alter vr_c1b_s dc = $&tail
+alter vr_c1o_d dc = $&cmc1_v
+alter vr_c1o_g dc = $&da
+alter vr_c1m_d dc = $&dm
+alter vr_c1m_g dc = $&db
+alter vr_c1n_d dc = $&cmc1_v
+alter vr_c1n_g dc = $&dm
+
+let tail = v(xdut.xlane.xcore.xcmfb2.tail)
+let da = v(xdut.xlane.xcore.xcmfb2.da)
+let db = v(xdut.xlane.xcore.xcmfb2.db)
+let dm = v(xdut.xlane.xcore.xcmfb2.dm)
+let node = v(xdut.xlane.xcore.cm2)
+alter vr_c2t_d dc = $&tail
+alter vr_c2t_g dc = $&nbias
+alter vr_c2a_d dc = $&da
+alter vr_c2a_g dc = $&node
+alter vr_c2a_s dc = $&tail
+let node = v(xdut.xlane.vref2)
+alter vr_c2b_d dc = $&db
+alter vr_c2b_g dc = $&node
+alter vr_c2b_s dc = $&tail
+alter vr_c2o_d dc = $&cmc2_v
+alter vr_c2o_g dc = $&da
+alter vr_c2m_d dc = $&dm
+alter vr_c2m_g dc = $&db
+alter vr_c2n_d dc = $&cmc2_v
+alter vr_c2n_g dc = $&dm
+op
+
+* SATURATION MARGINS
+* One line a device for the post script. Diode-connected devices are left out.
+foreach dev xr_s1tb xr_s1tc xr_s2tb xr_s2tc xr_c1t xr_c1n xr_c2t xr_c2n
+  let vds = @m.{$dev}.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat = @m.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  echo "headroom $dev $&vds $&vdsat"
+end
+foreach dev xr_s1p xr_s2p xr_c1a xr_c1b xr_c2a xr_c2b
+  let vds = @m.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vdsat = @m.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  echo "headroom $dev $&vds $&vdsat"
+end
+foreach dev xr_c1o xr_c1m xr_c2o xr_c2m
+  let vds = @m.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]
+  let vdsat = @m.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  echo "headroom $dev $&vds $&vdsat"
+end
+foreach dev xbias.xm2 xbias.xn1 xbias.xn2 xdac.xunit5_1 xdac.xsw5_p
+  let vds = @m.xdut.xlane.{$dev}.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat = @m.xdut.xlane.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  echo "headroom $dev $&vds $&vdsat"
+end
+foreach dev xbias.xm5 xbias.xm6
+  let vds = @m.xdut.xlane.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vdsat = @m.xdut.xlane.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  echo "headroom $dev $&vds $&vdsat"
+end
+foreach dev xbias.xp2 xbias.xp3 xbias.xp4 xbias.xp5
+  let vds = @m.xdut.xlane.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]
+  let vdsat = @m.xdut.xlane.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  echo "headroom $dev $&vds $&vdsat"
+end
 .endc
 .end
