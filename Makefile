@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all logic pattern chain test unit signoff pending clean
+.PHONY: all logic pattern chain test unit signoff pending clean crossings
 
 all: logic pattern
 
@@ -45,3 +45,10 @@ pending:
 
 clean:
 	rm -rf build spec
+
+# CROSSINGS OUTSIDE CI
+# Every crossing of process, supply, temperature and passives, with each block's short benches
+crossings: all
+	@mkdir -p build
+	$(PYTHON) tools/crossings.py signoff/crossed.toml > build/crossings.toml
+	$(SIGNOFF) run build/crossings.toml

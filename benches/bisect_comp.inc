@@ -3,15 +3,15 @@ vsupply vdd 0 {vdd}
 ven cmp_en 0 {vdd}
 
 * INPUTS FROM THE TIA OUTPUT
-* The common mode is vdd - 0.5 V, the stage 2 output level at tt (vdd less its 0.5 V load drop).
-* 500 Ohm is the stage 2 load in parallel with Rf, the TIA output resistance once its loop gain has
+* The common mode is vdd - 0.42 V, the stage 2 output level at tt (vdd less its 0.42 V load drop).
+* 420 Ohm is the stage 2 load in parallel with Rf, the TIA output resistance once its loop gain has
 * fallen off at the frequencies of the kickback. The Miller capacitor lowers it further, so the
 * value errs towards more kickback.
 .param vdiff=0
-vdrive_p drive_p 0 {vdd - 0.5 + vdiff/2}
-vdrive_n drive_n 0 {vdd - 0.5 - vdiff/2}
-rout_p drive_p inp 500
-rout_n drive_n inn 500
+vdrive_p drive_p 0 {vdd - 0.42 + vdiff/2}
+vdrive_n drive_n 0 {vdd - 0.42 - vdiff/2}
+rout_p drive_p inp 420
+rout_n drive_n inn 420
 
 * CLOCK THROUGH ITS SOURCE RESISTANCE
 vclk clk_src 0 pulse(0 {vdd} 9.95n 100p 100p 9.9n 20n)
