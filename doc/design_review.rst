@@ -92,3 +92,45 @@ stands in the pending list with its best figure.
        was built that way from the start, so the five-transistor version was not simulated.
      - the project's own rows cmfb1_level and cmfb2_level (sensed common mode within 10 mV of its reference)
        at every corner, bench levels, and rows pm_cmfb1 and pm_cmfb2
+
+Second review
+-------------
+
+After the first cut, its figures were measured at 20 crossings of process, supply, temperature and
+passives, and the plan for the drawn core was read again by a reviewer who had no part in it. The cases
+below are the ones that bear on the crossings, the resistor widths, the finger counts and the layout fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 11
+     - At ss, 1.62 V, 85 C with the passives low, the stage tails sat 0.03 to 0.07 V inside triode and
+       both CMFB loops had 15 to 18 degrees of margin. The beta multiplier's current goes as 1/(mu R^2),
+       so each load drop grew as 1/(mu R) and the common modes fell.
+     - serious
+     - The core current goes as Vgs/R: the beta multiplier biases a near-threshold Vgs reference that a
+       follower holds across a resistor of the load's unit width. The tails are 20% wider and the stage 2
+       drop is 0.42 V.
+     - the project's configuration crossed.toml (rows saturation_margin, pm_main, pm_cmfb1, pm_cmfb2,
+       transimpedance, bandwidth, hd3, startup at six crossings) and `make crossings` (60 crossings)
+   * - 12
+     - res_high_po at widths of 1, 2, 3, 4 and 10 um uses the generic model. Magic draws only the five
+       characterised widths, and extraction returns them as the fixed-width devices, so schematic and
+       extraction would disagree.
+     - serious
+     - Every resistor is a fixed-width device. Rf, the loads, the bias resistors and the replica
+       references share the 2.85 um width; degeneration and Rz use 5.73 um and the sense resistors 0.69 um.
+     - LVS of the drawn core and every row of the lane on the extracted core
+   * - 13
+     - The models bin by finger width, so a single-finger schematic of a fingered device is about 10% off
+       in current.
+     - serious
+     - Every MOSFET carries its drawn finger count, and the drawn fingers keep the schematic's finger
+       width.
+     - LVS of the drawn core and every row of the lane on the extracted core

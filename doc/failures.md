@@ -52,3 +52,31 @@ The first whole sign-off run counted 10 wrong bits at ss_hot. The bit-error chec
 centres, and at ss_hot the amplifier's output lags its input by about 0.9 ns, so the samples fell on the
 output's edges. The check now samples at the output's own bit centres, found from the median lag of its zero
 crossings, as a receiver's clock recovery would. The eye there is open by about 145 mV at ss_hot.
+
+## Tails in triode at the hot, low-resistance crossings
+At ss and fs, 1.62 V, 85 C with the resistors and capacitors low, the stage 1 tail sat at 0.15 to 0.18 V
+against a saturation voltage of 0.25 V, and both CMFB loops fell to 15 to 18 degrees of margin. The beta
+multiplier's current goes as 1/(mu R^2), so every load drop went as 1/(mu R) and grew by 45% from ss_cold
+to that crossing, pulling both common modes down. The beta multiplier now biases a Vgs reference, and a
+follower holds that Vgs across a resistor of the load's unit width, so the core current goes as Vgs/R and
+each drop as a near-threshold Vgs. The tails are 20% wider and the stage 2 drop is 0.42 V. The least
+saturation margin over 60 crossings is now 60 mV (levels bench, `make crossings`).
+
+## Bias shunt resistor with several operating points
+A first try put a resistor across the beta multiplier's diode, so that most of its current went as Vgs/R.
+With 75% of the current in the shunt the multiplier found operating points from 1 to 280 uA across the
+corners. The shunt was dropped for the follower above, which leaves the beta multiplier as it was.
+
+## Vgs/R follower out of saturation at 1.62 V, -40 C
+With a standard nfet_01v8 as the Vgs reference, the follower's gate sat one lvt Vgs above 0.8 V and its
+drain one PMOS Vsg below the supply, and at ss, 1.62 V, -40 C both the follower and its current source left
+saturation. The reference device is now lvt, which brings the follower's source to about 0.55 V, and the
+follower and its PMOS diode are wider.
+
+## Bandwidth at ss_hot down to 274 MHz
+Under the Vgs/R law the core current at ss_hot is 18% below its typical value, against 9% under the beta
+multiplier, so stage 1's gm fell while Rf is at its highest there. Stage 1 now runs 13% more current at the
+same 0.5 V drop and Cc is 1.5 pF, which brought ss_hot to 301 MHz and the main loop at ff_cold to 59
+degrees. Taking half of the bias unit from the beta multiplier gained only 6 MHz and cost 75 mV of tail
+headroom, so it was not kept. Rf went from 1.72 to 1.75 kOhm to hold the transimpedance above 68.5 dBohm at
+the cold, low-resistance crossings.
