@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all logic pattern chain test unit signoff pending clean
+.PHONY: all logic pattern layout layout-png chain test unit signoff pending clean
 
 all: logic pattern
 
@@ -22,6 +22,17 @@ pattern: benches/chain_pattern.inc
 
 benches/chain_pattern.inc: tools/prbs7.py
 	$(PYTHON) tools/prbs7.py > $@
+
+# AMPLIFIER CORE LAYOUT
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl < /dev/null
+
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/layout/tia_core.gds doc/tia_core_layout.png
 
 # WHOLE LANE AT ONE CORNER
 chain: all
