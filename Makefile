@@ -30,6 +30,7 @@ PYTHON_EXE ?= python3
 
 layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl < /dev/null
+	test -f build/layout/tia_core.gds
 
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/tia_core.gds doc/tia_core_layout.png
