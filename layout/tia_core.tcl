@@ -543,9 +543,9 @@ set x_edge [lindex [ring t2_b2] 2]
 set x_vss [expr {$x_edge + 0.8}]
 set x_nb [expr {$x_edge + 1.8}]
 set x_s1 [expr {$x_edge + 3.5}]
-set x_s2 [expr {$x_edge + 5.7}]
-set x_cmv [expr {$x_edge + 7.5}]
-set x_side [expr {$x_edge + 9.1}]
+set x_s2 [expr {$x_edge + 6.0}]
+set x_cmv [expr {$x_edge + 7.8}]
+set x_side [expr {$x_edge + 9.4}]
 
 refresh
 set y_mid1 [lindex [centre [lindex [res_ends $t l1_rl1_p] 1]] 1]
@@ -898,7 +898,7 @@ foreach {sign plate} {-1 cc_p 1 cc_n} {
     vwire metal3 $x $y_mid1 $y_cc
     via2 $x $y_cc
     lassign [ring $plate] px1 py1 px2 py2
-    if {$sign < 0} { set x_plate [expr {$px2 - 0.6}] } else { set x_plate [expr {$px1 + 0.6}] }
+    if {$sign < 0} { set x_plate [expr {$px2 + 0.2}] } else { set x_plate [expr {$px1 - 0.2}] }
     hwire metal2 $y_cc $x $x_plate
     via2 $x_plate $y_cc
 }
@@ -953,7 +953,7 @@ foreach x [list -$x_vdd $x_vdd] {
 # the cm route, vref labelled on its own pin.
 set y_nb [expr {$y_cmfb - 1.2 - 2.1}]
 set y_cmh [expr {$y_cmfb - 1.2 - 1.4}]
-foreach {which sign cm_y} [list 1 -1 $y_cm1 2 1 $y_cm2] {
+foreach {which sign cm_y x_sense} [list 1 -1 $y_cm1 $x_s1 2 1 $y_cm2 $x_s2] {
     lassign [cmfb_point $which nbias] x y
     via2 $x $y
     vwire metal3 $x $y $y_nb
@@ -964,7 +964,7 @@ foreach {which sign cm_y} [list 1 -1 $y_cm1 2 1 $y_cm2] {
     hwire metal3 $y_cmh $x [expr {$sign * $x_cmv}]
     vwire metal3 [expr {$sign * $x_cmv}] $y_cmh $cm_y
     via2 [expr {$sign * $x_cmv}] $cm_y
-    hwire metal2 $cm_y [expr {$sign * $x_cmv}] [expr {$sign * $x_s2}]
+    hwire metal2 $cm_y [expr {$sign * $x_cmv}] [expr {$sign * $x_sense}]
     lassign [cmfb_point $which vdd] x y
     hwire metal2 $y $x [expr {$sign * $x_vdd}]
     via2 [expr {$sign * $x_vdd}] $y
@@ -976,7 +976,7 @@ foreach {which sign cm_y} [list 1 -1 $y_cm1 2 1 $y_cm2] {
     set vref($which) [cmfb_point $which vref]
 }
 foreach x [list -$x_nb $x_nb] {
-    vwire metal3 $x $y_nb [lindex $t2_nbias 1]
+    vwire metal3 $x $y_nb [lindex $t2_cm 1]
     via2 $x $y_nb
 }
 

@@ -25,13 +25,4 @@ xrs2n outn cm2 vss sky130_fd_pr__res_high_po_0p69 l=41.3 ; matches xrs2p
 xcmfb1 cm1 vref1 cmc1 nbias vdd vss cmfb_amp
 xcmfb2 cm2 vref2 cmc2 nbias vdd vss cmfb_amp
 
-* ESTIMATED WIRE LOAD
-* The mid nets also carry the Cc bottom plates.
-cwip inp vss 5f ; estimated wire load
-cwin inn vss 5f ; estimated wire load
-cwmp midp vss 20f ; estimated wire load
-cwmn midn vss 20f ; estimated wire load
-cwop outp vss 10f ; estimated wire load
-cwon outn vss 10f ; estimated wire load
-
 .ends tia_core
