@@ -41,7 +41,6 @@ for layer, datatype, colour, pattern in layers:
     props.transparent = True
     view.insert_layer(view.end_layers(), props)
 
-view.zoom_fit()
-box = view.box()
+box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
 height = int(width * box.height() / box.width())
-view.save_image(png, width, height)
+view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
