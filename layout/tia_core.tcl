@@ -30,20 +30,21 @@ set sense2_l 41.3
 
 set cmfb_tail_w 4.8
 set cmfb_tail_l 1
+set cmfb_tail_nf 1
 set cmfb_pair_w 4
 set cmfb_pair_l 0.5
+set cmfb_pair_nf 1
 set cmfb_load_w 4
 set cmfb_load_l 0.5
+set cmfb_load_nf 1
 set cmfb_mirror_w 2
 set cmfb_mirror_l 1
+set cmfb_mirror_nf 1
 set cmfb_cap_w 27
 set cmfb_cap_l 27
 
 # DRAWING RULES USED BY THE WIRES
 set gap 0.6                ;# between guard rings of neighbours
-set m2_w 0.32
-set m3_w 0.4
-set track 0.7              ;# m2 track pitch inside a device
 
 file delete -force build/layout
 file mkdir build/layout
@@ -88,8 +89,9 @@ proc default_width {layer} {
     }
 }
 
-# Metal pads are painted before the cut, since a cut painted first would be
-# cut back by the metal painted over it.
+# VIAS
+# Pads reach past each cut on every side, enough for the one-direction
+# enclosure rules and for the metal3 and metal4 minimum area.
 proc via1 {x y} {
     square metal1 $x $y 0.32
     square metal2 $x $y 0.32
@@ -275,10 +277,13 @@ set nmos sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set plvt sky130_fd_pr__pfet_01v8_lvt
 set pitch 3.2
-set ntail [list w $cmfb_tail_w l $cmfb_tail_l nf 1 viagb 100]
-set npair [list w $cmfb_pair_w l $cmfb_pair_l nf 1 viagb 100]
-set nmirror [list w $cmfb_mirror_w l $cmfb_mirror_l nf 1 viagb 100]
-set pload [list w $cmfb_load_w l $cmfb_load_l nf 1 viagt 100]
+foreach nf [list $cmfb_tail_nf $cmfb_pair_nf $cmfb_load_nf $cmfb_mirror_nf] {
+    if {$nf != 1} { error "the CMFB wiring draws one finger a device" }
+}
+set ntail [list w $cmfb_tail_w l $cmfb_tail_l nf $cmfb_tail_nf viagb 100]
+set npair [list w $cmfb_pair_w l $cmfb_pair_l nf $cmfb_pair_nf viagb 100]
+set nmirror [list w $cmfb_mirror_w l $cmfb_mirror_l nf $cmfb_mirror_nf viagb 100]
+set pload [list w $cmfb_load_w l $cmfb_load_l nf $cmfb_load_nf viagt 100]
 
 # Bottoms of the nMOS rings on y = 0, so that one rail joins them.
 foreach {inst gen params column} [list \
@@ -349,14 +354,14 @@ rect nwell [expr {[lindex [ring xpa] 0] - 0.3}] [expr {[lindex [ring xpa] 1] - 0
         [expr {[lindex [ring xpo] 2] + 0.3}] [expr {$y_nring + 0.3}]
 
 # Drains and gates to the channel
-foreach {n p track} {xma xpa t_da xmb xpb t_db} {
-    set x [lindex $d($n) 0]
+foreach {inst track} {xma t_da xmb t_db} {
+    set x [lindex $d($inst) 0]
     via1 $x $y_dn
     via1 $x $y_dp
     vwire metal2 $x $y_dn $y_dp
     via2 $x [set $track]
 }
-foreach {inst track} {xnm t_dm xpm t_dm} {
+foreach inst {xnm xpm} {
     set x [lindex $d($inst) 0]
     if {$inst eq "xnm"} { set y $y_dn } else { set y $y_dp }
     via1 $x $y
