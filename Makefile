@@ -6,9 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all logic pattern chain test unit signoff pending clean crossings
+.PHONY: all logic pattern layout layout-png chain test unit signoff pending clean crossings
 
-all: logic pattern
+all: logic pattern layout
 
 # LOGIC FOR D_COSIM
 logic: build/sar_cal.vvp
@@ -22,6 +22,18 @@ pattern: benches/chain_pattern.inc
 
 benches/chain_pattern.inc: tools/prbs7.py
 	$(PYTHON) tools/prbs7.py > $@
+
+# AMPLIFIER CORE LAYOUT
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl < /dev/null
+	test -f build/layout/tia_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/layout/tia_core.gds doc/tia_core_layout.png
 
 # WHOLE LANE AT ONE CORNER
 chain: all
