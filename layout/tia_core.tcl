@@ -14,8 +14,7 @@ set tail_l 1
 set pair2_w 60
 set pair2_l 0.25
 set pair2_nf 12
-set rl2p1_l 8.44
-set rl2_l 9.34
+set rl2_l 8.44
 set rz_l 1.37
 set cc_w 27
 set cc_l 27
@@ -534,7 +533,7 @@ foreach {side sign} {p -1 n 1} {
     device l2_rl2_$side $res2 [expr {$sign * 0.5 * $r2_pitch}] $l2_y0 bottom l $rl2_l viagb 100
     device l2_dummy_$side $res2 [expr {$sign * 2.5 * $r2_pitch}] $l2_y0 bottom l $rl2_l viagb 100
 }
-device l2_rl1_p $res2 [expr {-1.5 * $r2_pitch}] $l2_y0 bottom l $rl2p1_l viagb 100
+device l2_rl1_p $res2 [expr {-1.5 * $r2_pitch}] $l2_y0 bottom l $rl2_l viagb 100
 device l2_rl1_n $res2 [expr {1.5 * $r2_pitch}] $l2_y0 bottom l $rl2_l viagb 100
 set rz_x [expr {3.0 * $r2_pitch + [lindex [size_of $res5 l $rz_l] 0] / 2.0 + $gap}]
 device l2_rz_p $res5 -$rz_x $l2_y0 bottom l $rz_l viagb 100

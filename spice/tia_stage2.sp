@@ -2,9 +2,9 @@
 
 * LOADS
 xrlp1 vdd outp vss sky130_fd_pr__res_high_po_2p85 l=8.44 ; 1.1 kOhm, two make RL2 = 553 Ohm, 0.42 V at 0.76 mA leaves stage 1 tail headroom
-xrlp2 vdd outp vss sky130_fd_pr__res_high_po_2p85 l=9.34 ; matches xrlp1
-xrln1 vdd outn vss sky130_fd_pr__res_high_po_2p85 l=9.34 ; matches xrlp1
-xrln2 vdd outn vss sky130_fd_pr__res_high_po_2p85 l=9.34 ; matches xrlp1
+xrlp2 vdd outp vss sky130_fd_pr__res_high_po_2p85 l=8.44 ; matches xrlp1
+xrln1 vdd outn vss sky130_fd_pr__res_high_po_2p85 l=8.44 ; matches xrlp1
+xrln2 vdd outn vss sky130_fd_pr__res_high_po_2p85 l=8.44 ; matches xrlp1
 
 * PAIR
 xm2p outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 nf=12 l=0.25 ad=8.7 as=10.15 pd=63.48 ps=74.06 ; gm/Id near 12, l=0.25 for output resistance, 5 um fingers
