@@ -6,9 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all logic pattern layout layout-png chain test unit signoff pending clean crossings
+.PHONY: all logic pattern layout extract layout-png chain test unit signoff pending clean crossings
 
-all: logic pattern layout
+all: logic pattern extract
 
 # LOGIC FOR D_COSIM
 logic: build/sar_cal.vvp
@@ -31,6 +31,12 @@ PYTHON_EXE ?= python3
 layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl < /dev/null
 	test -f build/layout/tia_core.gds
+
+# The lane's benches take the extraction with each device's fingers joined into one instance
+# again, as in the schematic, which runs them about twice as fast.
+extract: layout
+	$(SIGNOFF) extract signoff/tia_core.toml
+	$(PYTHON) tools/merge_fingers.py build/extracted/tia_core.spice build/extracted/tia_core.merged.spice
 
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/tia_core.gds doc/tia_core_layout.png

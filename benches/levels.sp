@@ -104,8 +104,8 @@ echo "cmc2_v = $&cmc2_v"
 
 * REPLICA BIAS
 let nbias = v(xdut.xlane.nbias)
-let s1tail = v(xdut.xlane.xcore.xs1.tail)
-let s2tail = v(xdut.xlane.xcore.xs2.tail)
+let s1tail = v(xdut.xlane.xcore.s1tail)
+let s2tail = v(xdut.xlane.xcore.s2tail)
 alter vr_s1tb_d dc = $&s1tail
 alter vr_s1tb_g dc = $&nbias
 alter vr_s1tc_d dc = $&s1tail
@@ -114,7 +114,7 @@ let node = v(xdut.xlane.xcore.midn)
 alter vr_s1p_d dc = $&node
 let node = v(inp)
 alter vr_s1p_g dc = $&node
-let node = v(xdut.xlane.xcore.xs1.sp)
+let node = v(xdut.xlane.xcore.s1sp)
 alter vr_s1p_s dc = $&node
 alter vr_s2tb_d dc = $&s2tail
 alter vr_s2tb_g dc = $&nbias
@@ -126,10 +126,10 @@ let node = v(xdut.xlane.xcore.midp)
 alter vr_s2p_g dc = $&node
 alter vr_s2p_s dc = $&s2tail
 
-let tail = v(xdut.xlane.xcore.xcmfb1.tail)
-let da = v(xdut.xlane.xcore.xcmfb1.da)
-let db = v(xdut.xlane.xcore.xcmfb1.db)
-let dm = v(xdut.xlane.xcore.xcmfb1.dm)
+let tail = v(xdut.xlane.xcore.c1tail)
+let da = v(xdut.xlane.xcore.c1da)
+let db = v(xdut.xlane.xcore.c1db)
+let dm = v(xdut.xlane.xcore.c1dm)
 let node = v(xdut.xlane.xcore.cm1)
 alter vr_c1t_d dc = $&tail
 alter vr_c1t_g dc = $&nbias
@@ -147,10 +147,10 @@ alter vr_c1m_g dc = $&db
 alter vr_c1n_d dc = $&cmc1_v
 alter vr_c1n_g dc = $&dm
 
-let tail = v(xdut.xlane.xcore.xcmfb2.tail)
-let da = v(xdut.xlane.xcore.xcmfb2.da)
-let db = v(xdut.xlane.xcore.xcmfb2.db)
-let dm = v(xdut.xlane.xcore.xcmfb2.dm)
+let tail = v(xdut.xlane.xcore.c2tail)
+let da = v(xdut.xlane.xcore.c2da)
+let db = v(xdut.xlane.xcore.c2db)
+let dm = v(xdut.xlane.xcore.c2dm)
 let node = v(xdut.xlane.xcore.cm2)
 alter vr_c2t_d dc = $&tail
 alter vr_c2t_g dc = $&nbias

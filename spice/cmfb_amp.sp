@@ -1,4 +1,4 @@
-.subckt cmfb_amp cm vref out nbias vdd vss
+.subckt cmfb_amp cm vref out nbias vdd vss tail da db dm
 
 * INPUT PAIR
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4.8 nf=1 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; one bias unit, 20 uA

@@ -5,8 +5,10 @@
 .subckt tia_core inp inn outp outn fbp fbn cmc1 cmg1 cmc2 cmg2 nbias vref1 vref2 vdd vss
 
 * AMPLIFIER
-xs1 inp inn midp midn cmg1 nbias vdd vss tia_stage1
-xs2 midp midn outp outn cmg2 nbias vdd vss tia_stage2
+* Tail and internal nodes come out to named nets of the core so that the levels bench reaches them
+* by the same names in the schematic and in the extracted netlist.
+xs1 inp inn midp midn cmg1 nbias vdd vss s1tail s1sp tia_stage1
+xs2 midp midn outp outn cmg2 nbias vdd vss s2tail tia_stage2
 
 * FEEDBACK
 * Two series units of the core's 2.85 um resistor a side, interleaved with the load units.
@@ -22,7 +24,7 @@ xrs2p outp cm2 vss sky130_fd_pr__res_high_po_0p69 l=41.3 ; 20 kOhm, 33 RL2
 xrs2n outn cm2 vss sky130_fd_pr__res_high_po_0p69 l=41.3 ; matches xrs2p
 
 * CMFB AMPLIFIERS
-xcmfb1 cm1 vref1 cmc1 nbias vdd vss cmfb_amp
-xcmfb2 cm2 vref2 cmc2 nbias vdd vss cmfb_amp
+xcmfb1 cm1 vref1 cmc1 nbias vdd vss c1tail c1da c1db c1dm cmfb_amp
+xcmfb2 cm2 vref2 cmc2 nbias vdd vss c2tail c2da c2db c2dm cmfb_amp
 
 .ends tia_core

@@ -1,4 +1,4 @@
-.subckt tia_stage1 inp inn outp outn cmg nbias vdd vss
+.subckt tia_stage1 inp inn outp outn cmg nbias vdd vss tail sp
 
 * LOADS
 * Two units of the core's 2.85 um resistor in parallel a side, interleaved with the Rf units.

@@ -1,4 +1,4 @@
-.subckt tia_stage2 inp inn outp outn cmg nbias vdd vss
+.subckt tia_stage2 inp inn outp outn cmg nbias vdd vss tail
 
 * LOADS
 xrlp1 vdd outp vss sky130_fd_pr__res_high_po_2p85 l=8.44 ; 1.1 kOhm, two make RL2 = 553 Ohm, 0.42 V at 0.76 mA leaves stage 1 tail headroom
