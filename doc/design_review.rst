@@ -134,3 +134,13 @@ below are the ones that bear on the crossings, the resistor widths, the finger c
      - Every MOSFET carries its drawn finger count, and the drawn fingers keep the schematic's finger
        width.
      - LVS of the drawn core and every row of the lane on the extracted core
+   * - 14
+     - A strapped Rf unit cannot fail the bandwidth row, the one row of the core's own configuration, since
+       a shorter Rf raises bandwidth. The plan assumed that LVS does not compare resistor bodies, so the
+       strap would pass LVS and be caught only by the transimpedance at ff_cold.
+     - serious (planted faults)
+     - The strap was drawn (tests/faults/rf_unit_strapped.patch) and LVS does catch it: sign-off merges the
+       two series Rf units before comparing sizes and finds half the length. The extraction then stops, so
+       the lane's transimpedance row cannot run on the faulted core, and the fault sits in the core's
+       configuration with LVS as its catch.
+     - fault rf_unit_strapped in tia_core.toml, caught by lvs in the CI run of commit f059742

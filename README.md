@@ -20,46 +20,106 @@ simulated in ngspice.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from one run: `make test` in
-.ci/run on a clean clone of commit 6901c99, which ended in SIGNOFF OPEN after 538 s on 8 cores. Mismatch rows
-take 10 fixed seeds at each corner. Rows marked own are the project's, beside the specification's.
+Every figure below comes from one run: `make test` in .ci/run on a clean clone of commit f059742 with an
+empty HOME, which ended in 17 min 53 s on 8 cores with SIGNOFF PASS for crossed.toml and tia_core.toml and
+SIGNOFF OPEN for grunion.toml, where only the parts listed in signoff/pending are open. Every row of the lane
+simulates the drawn core from its extracted layout (Magic's capacitance extraction, with each device's fingers
+joined back into one instance by tools/merge_fingers.py) and the other blocks from their schematics. Mismatch
+rows take 10 fixed seeds at each corner. Rows marked own are the project's, beside the specification's.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | chain | 0 | bits | 0 | 0 | 0 | 0 |
-| transimpedance | >= 68 | dBohm | 70.12 | 71.42 | 70.95 | 68.58 |
-| bandwidth | >= 250 | MHz | 387 | 295 | 313 | 516 |
-| noise | <= 150 (stretch 100) | nA | 44.2 | 46.0 | 37.1 | 41.8 |
-| pm_main | >= 50 | deg | 63.6 | 65.9 | 66.2 | 61.7 |
-| pm_cmfb1 | >= 50 | deg | 74.6 | 76.7 | 78.4 | 71.8 |
-| pm_cmfb2 | >= 50 | deg | 81.6 | 83.2 | 84.2 | 79.5 |
-| offset_residual, worst of 10 seeds | <= 8 | mV | 4.47 | 4.82 | 4.23 | 4.78 |
-| offset_untrimmed, worst of 10 seeds | reported | mV | 7.59 | 7.72 | 6.86 | 7.35 |
-| trim_range, least of 10 seeds | >= 1 | codes | 21 | 22 | 17 | 20 |
-| comparator_offset, sigma of 10 seeds | <= 2 | mV | 1.54 | 1.51 | 1.46 | 1.60 |
-| hd3 | <= -40 | dBc | -59.5 | -52.1 | -46.9 | -67.0 |
-| supply_current | <= 5 (tt) | mA | 2.75 | not required | not required | not required |
+| transimpedance | >= 68 | dBohm | 70.12 | 71.35 | 71.13 | 68.67 |
+| bandwidth | >= 250 | MHz | 388 | 288 | 344 | 534 |
+| noise | <= 150 (stretch 100) | nA | 43.7 | 45.7 | 36.5 | 41.3 |
+| pm_main | >= 50 | deg | 62.3 | 65.1 | 64.1 | 59.8 |
+| pm_cmfb1 | >= 50 | deg | 74.5 | 78.3 | 71.1 | 68.6 |
+| pm_cmfb2 | >= 50 | deg | 81.7 | 84.2 | 79.7 | 77.7 |
+| offset_residual, worst of 10 seeds | <= 8 | mV | 3.80 | 3.64 | 3.21 | 3.96 |
+| offset_untrimmed, worst of 10 seeds | reported | mV | 5.60 | 5.62 | 5.80 | 5.53 |
+| trim_range, least of 10 seeds | >= 1 | codes | 26 | 26 | 26 | 26 |
+| comparator_offset, sigma of 10 seeds | <= 2 | mV | 1.65 | 1.58 | 1.53 | 1.73 |
+| hd3 | <= -40 | dBc | -56.8 | -47.6 | -53.3 | -67.5 |
+| supply_current | <= 5 (tt) | mA | 2.72 | not required | not required | not required |
 | startup | >= 1 |  | 1 | 1 | 1 | 1 |
-| cmfb1_level (own) | <= 10 | mV | 0.64 | 0.58 | 0.66 | 0.51 |
-| cmfb2_level (own) | <= 10 | mV | 0.77 | 0.82 | 0.81 | 0.59 |
-| cal_wait (own) | >= 100 | ns | 606 | 521 | 452 | 664 |
+| saturation_margin (own) | >= 50 | mV | 363 | 208 | 177 | 436 |
+| cmfb1_level (own) | <= 10 | mV | 0.39 | 0.39 | 0.03 | 0.30 |
+| cmfb2_level (own) | <= 10 | mV | 0.50 | 0.50 | 0.14 | 0.40 |
+| cal_wait (own) | >= 100 | ns | 570 | 458 | 485 | 655 |
+
+The core's own configuration, tia_core.toml, passed DRC in KLayout's and Magic's decks, LVS and extraction in
+the same run, and its bandwidth row on Magic's extraction as written (fingers not joined) gave 288 MHz at
+ss_hot, the same as the lane's. The noise figure comes from .noise with the comparator's clock stopped. With
+10 seeds, the comparator's offsets run from -2.8 to +2.2 mV, and the 40 calibrations ended on codes 26 to 36
+of 0 to 63.
 
 The remaining rows of the specification are not built yet and stand in signoff/pending: the model's HD3
 against the transistors and its HD5 (stretch), the SAR bench and reset test around the model, and the flow's
-violations and slack. Transimpedance, bandwidth and the three phase margins are due on the extracted layout
-of the core, which is not drawn yet, so their figures above are from the schematic with estimated wire loads.
-The noise figure comes from .noise with the comparator's clock stopped. With 10 seeds, the comparator's
-offsets run from -2.8 to +1.9 mV, and the 40 calibrations ended on codes 17 to 38 of 0 to 63.
+violations and slack.
 
-The narrowest margins are the transimpedance at ff_cold (0.58 dB), HD3 at ss_cold (6.9 dB) and the bandwidth
-at ss_hot (18%).
+We hold the extracted core to aims beyond the limits at every locked corner and crossing: transimpedance at
+least 68.5 dBohm, bandwidth at least 275 MHz and every phase margin at least 55 degrees. All three are met in
+this run. The narrowest are the transimpedance at the ss, 1.62 V, -40 C, low-resistance crossing (68.54 dBohm),
+the main loop at ff_cold (59.8 degrees) and the bandwidth at the sf, 1.62 V, 85 C, high-resistance crossing
+(283 MHz).
+
+## Crossings
+
+The locked corners put the resistor and capacitor corner with the transistor corner. Real parts can cross
+them, so the crossings below run as corners of the project's own configuration, signoff/crossed.toml, with
+the levels, ac, loop, hd3 and startup benches on the extracted core. Figures are from the same CI run.
+
+| crossing | process | vdd | temp | passives | saturation margin, mV | Zt, dBohm | f3dB, MHz | pm main, cmfb1, cmfb2, deg | hd3, dBc |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_rlow | ss | 1.62 | 85 | low | 133 | 68.71 | 427 | 62.4, 80.1, 85.3 | -60.2 |
+| ss_cold_rlow | ss | 1.62 | -40 | low | 122 | 68.54 | 505 | 60.5, 73.7, 81.3 | -65.8 |
+| sf_cold_rlow | sf | 1.62 | -40 | low | 131 | 68.55 | 505 | 60.5, 74.7, 82.1 | -63.6 |
+| ff_hot_rhigh | ff | 1.62 | 85 | high | 294 | 71.41 | 292 | 64.9, 77.1, 83.4 | -46.2 |
+| tt_cold_rlow | tt | 1.98 | -40 | low | 379 | 68.64 | 529 | 59.9, 69.4, 78.4 | -68.0 |
+| sf_hot_rhigh | sf | 1.62 | 85 | high | 242 | 71.32 | 283 | 65.4, 79.2, 84.8 | -45.0 |
+| fs_hot_rlow | fs | 1.62 | 85 | low | 60 | 68.82 | 441 | 61.5, 78.3, 84.1 | -61.5 |
+
+The bias starts at every crossing. The first cut failed here: at ss and fs, 1.62 V, 85 C with low
+resistors the stage tails were in triode and both CMFB loops had 15 to 18 degrees of margin, because the beta
+multiplier's 1/(mu R^2) current made every load drop grow as 1/(mu R). The core current now goes as Vgs/R
+(doc/failures.md).
+
+`make crossings` runs every crossing of the five process corners, low, nominal and high passives, 1.62 and
+1.98 V and -40 and 85 C, 60 in all, with the levels, ac, loop, startup and comparator benches, outside CI. Its
+last run, on the extracted core at commit 42d5a9b, ended in SIGNOFF PASS in about 10 minutes. The worst of
+each row over the 60 crossings:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| saturation margin | >= 50 mV | 59.8 mV | fs, 1.62 V, 85 C, low |
+| transimpedance | >= 68 dBohm | 68.54 dBohm | ss, 1.62 V, -40 C, low |
+| bandwidth | >= 250 MHz | 283 MHz | sf, 1.62 V, 85 C, high |
+| pm_main | >= 50 deg | 59.8 deg | fs, 1.98 V, -40 C, low |
+| pm_cmfb1, pm_cmfb2 | >= 50 deg | 64.6, 75.0 deg | fs, 1.98 V, -40 C, high |
+| CMFB levels | <= 10 mV | 1.15 mV | fs, 1.98 V, 85 C, low |
+| comparator systematic offset | within 2 mV | 0.002 mV | every crossing |
+| startup | started | started | every crossing |
+
+## Layout
+
+![tia_core layout](doc/tia_core_layout.png)
+
+layout/tia_core.tcl draws the core from the kit's device generators in Magic, 133 x 123 um. The floorplan is
+mirrored about the vertical axis, with the inputs and the feedback ports at the bottom and the outputs at the
+top. From the bottom the rows are the stage 1 loads interleaved with the Rf units, the stage 1 pair, the
+degeneration resistors, the two tails, the stage 2 pair and the stage 2 loads with Rz. Both pairs are
+common-centroid in two rows (A B over B A) with a dummy finger at each end, and the resistor rows end in
+dummies. The Cc MIMs sit mirrored in the top corners, and the two CMFB amplifiers with their MIMs in the side
+columns beside the tails. Every tap ring joins the one vss port. The picture is made by tools/layout_png.py
+from the GDS that `make layout` builds.
 
 ## Ports
 
 | port | direction | level | meaning |
 |---|---|---|---|
-| inp, inn | in | common mode at vdd minus the stage 2 load drop, about 1.1 to 1.6 V | photodiode current; it must be zero until done rises |
-| outp, outn | out | common mode about 1.3 V at tt | differential voltage, about 3.2 mV per uA of differential input at tt |
+| inp, inn | in | common mode at vdd minus the stage 2 load drop, about 1.2 to 1.55 V | photodiode current; it must be zero until done rises |
+| outp, outn | out | common mode about 1.38 V at tt | differential voltage, about 3.2 mV per uA of differential input at tt |
 | clk | in | CMOS, 50 MHz | calibration clock; the comparator evaluates while it is high |
 | rst_n | in | CMOS | low holds sar_cal in reset; rising starts one calibration |
 | trim[5:0] | sar_cal to grunion_rx | CMOS | trim code, 32 in reset; a larger code pulls the output negative |
@@ -81,29 +141,38 @@ search would otherwise trim out the data.
 | tia_stage1 | spice/tia_stage1.sp | lvt NMOS pair, res_high_po loads and source degeneration, split tail |
 | tia_stage2 | spice/tia_stage2.sp | lvt NMOS pair, res_high_po loads, split tail |
 | cmfb_amp | spice/cmfb_amp.sp | current-mirror OTA with its own dominant-pole MIM |
-| tia_core | spice/tia_core.sp | both stages, both CMFB amplifiers, crossed Rf, Miller Cc with Rz, CM sense resistors |
-| beta_bias | spice/beta_bias.sp | NMOS beta multiplier on res_high_po with start-up, tail and DAC references, CM references |
+| tia_core | spice/tia_core.sp, layout/tia_core.tcl | both stages, both CMFB amplifiers, crossed Rf, Miller Cc with Rz, CM sense resistors; drawn in Magic |
+| beta_bias | spice/beta_bias.sp | NMOS beta multiplier with start-up, which biases a Vgs/R current for the tails, the DAC and the CM references |
 | trim_dac | spice/trim_dac.sp | 6-bit binary NMOS sinks steered to inp or inn, own switch drivers |
 | strongarm | spice/strongarm.sp | StrongARM comparator, NAND SR latch, clock gate |
 | grunion_rx | spice/grunion_rx.sp | analog top; grunion_rx_open brings the three loops out for the loop bench |
 | sar_cal | rtl/sar_cal.sv | 6-bit SAR search, once after reset, with a settling wait |
 
+Every resistor is one of the kit's fixed-width res_high_po devices. Rf, the loads, the bias resistors and the
+replica references share the 2.85 um width, so their ratios track. Every MOSFET carries its drawn finger count.
+
 The benches are plain ngspice decks in benches/. The SAR logic runs in them as RTL in Icarus through d_cosim
-(rtl/sar_cal_cosim.sv, benches/sar_cosim.inc). Scripts in tools/ turn the waveforms of the chain, loop and hd3
-benches into figures, and tests/ holds their tests and the planted faults.
+(rtl/sar_cal_cosim.sv, benches/sar_cosim.inc). Scripts in tools/ turn the waveforms and logs of the chain,
+loop, hd3 and levels benches into figures, and tests/ holds their tests and the planted faults. The levels
+bench reads each core device's saturation margin from a one-finger replica biased at that device's node
+voltages, because the extracted core's devices are renumbered.
 
 ## Commands
 
 ```
-make          # builds the SAR logic for d_cosim and the chain pattern
-make chain    # the whole lane at tt: calibration code, residual offset, bit errors
-make test     # unit tests, the pending list, then signoff run on each configuration in signoff/
+make             # SAR logic for d_cosim, the chain pattern, the core's layout and its extraction
+make layout      # draws tia_core into build/layout (.mag and GDS)
+make layout-png  # redraws doc/tia_core_layout.png from that GDS ($PYTHON_EXE with the klayout module)
+make chain       # the whole lane at tt: calibration code, residual offset, bit errors
+make crossings   # every crossing of process, supply, temperature and passives, outside CI
+make test        # unit tests, the pending list, then signoff run on each configuration in signoff/
 ```
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, Yosys,
-Python 3 with numpy and pytest, the sky130A kit under $PDK_ROOT, and `signoff`, the project's sign-off tool.
+Magic, netgen and KLayout, Python 3 with numpy and pytest, the sky130A kit under $PDK_ROOT, and `signoff`, the
+project's sign-off tool.
 .ci/run installs the Python packages and the Debian packages it uses and checks that the others are on the
 machine.
 

@@ -80,3 +80,32 @@ same 0.5 V drop and Cc is 1.5 pF, which brought ss_hot to 301 MHz and the main l
 degrees. Taking half of the bias unit from the beta multiplier gained only 6 MHz and cost 75 mV of tail
 headroom, so it was not kept. Rf went from 1.72 to 1.75 kOhm to hold the transimpedance above 68.5 dBohm at
 the cold, low-resistance crossings.
+
+## Stage 2 loads unequal
+Three of the four stage 2 load units kept their old length (9.34 um) when RL2 was cut to 553 Ohm, so outp
+and outn saw different loads. LVS passed, because it compares the two units in parallel as one device. The
+mismatch was found while drawing the core. All four are 8.44 um, and a unit test now holds every device whose
+comment says it matches another to the same model and sizes.
+
+## Extracted lane four to five times slower
+The first sign-off run on the extracted core took 10 minutes for one chain run and 3 minutes for each of
+the 40 calibration runs, against 2 minutes and 40 s on the schematic. Magic lists each finger as its own
+device, so the core grew from about 30 devices to about 200. tools/merge_fingers.py joins the parallel fingers
+of each device back into one instance with its finger count and summed junctions, and the lane simulates
+that netlist. Bandwidth at ss_hot is 288 MHz on either netlist.
+
+## Magic commands hidden by script procedures
+The first layout script defined procedures named snap and port. The device generators call Magic's own snap,
+so they wrote empty cells, and `port make` stopped working. The procedures are now on_grid and port_label.
+The script also empties build/layout first, because a rebuild had read stale device cells from the last run.
+
+## DRC and LVS faults in the first drawn core
+Two via2 pads of one net were 0.115 um apart (met2.2), metal3 on a CMFB output came within 1.34 um of its MIM
+(capm.11, capm.2b), two sense resistor rings were 0.21 um apart (difftap.3) and a via2 landed too close to a Cc
+plate (capm.8). LVS found a stage 2 tail finger off the nbias trunk and the cm1 route ending at the stage 2
+sense column. Each was mended in the script, and the six estimated wire capacitors left the schematic because
+the extraction replaces them.
+
+## Planted start-up fault no longer applied
+After the finger counts went into beta_bias.sp, the start-up fault's patch no longer applied, which sign-off
+would have counted as a fault not caught. The patch was made again against the new file.
