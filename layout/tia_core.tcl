@@ -453,24 +453,27 @@ set l1_top [lindex [ring l1_rl1_p] 3]
 
 # ROW P1: STAGE 1 PAIR
 # Two rows, dummy A B dummy over dummy B A dummy, A = xm1p, B = xm1n.
-set p1_finger [fingers $pair1_w $pair1_nf]
-set p1_nf [expr {$pair1_nf / 2}]
-set p1_params [list w $p1_finger l $pair1_l nf $p1_nf viagb 100 viagt 100]
-set p1_dummy [list w $p1_finger l $pair1_l nf 1 viagb 100 viagt 100]
-lassign [size_of $nlvt {*}$p1_params] p1_wide p1_high
-lassign [size_of $nlvt {*}$p1_dummy] p1_dwide
-set p1_c [expr {($p1_wide + $gap) / 2.0}]
-set p1_dx [expr {$p1_wide + $gap / 2.0 + $gap + $p1_dwide / 2.0}]
-set p1_y0 [expr {$l1_top + 3.0}]
-foreach row {1 2} {
-    set y [expr {$p1_y0 + ($row - 1) * ($p1_high + $gap)}]
-    if {$row == 1} { set left a; set right b } else { set left b; set right a }
-    device p1_${left}$row $nlvt -$p1_c $y bottom {*}$p1_params
-    device p1_${right}$row $nlvt $p1_c $y bottom {*}$p1_params
-    device p1_dl$row $nlvt -$p1_dx $y bottom {*}$p1_dummy
-    device p1_dr$row $nlvt $p1_dx $y bottom {*}$p1_dummy
+proc pair_rows {name w nf l y0} {
+    global nlvt gap
+    set finger [fingers $w $nf]
+    set params [list w $finger l $l nf [expr {$nf / 2}] viagb 100 viagt 100]
+    set dummy [list w $finger l $l nf 1 viagb 100 viagt 100]
+    lassign [size_of $nlvt {*}$params] wide high
+    lassign [size_of $nlvt {*}$dummy] dummy_wide
+    set centre [expr {($wide + $gap) / 2.0}]
+    set dummy_x [expr {$wide + $gap / 2.0 + $gap + $dummy_wide / 2.0}]
+    foreach row {1 2} {
+        set y [expr {$y0 + ($row - 1) * ($high + $gap)}]
+        if {$row == 1} { set left a; set right b } else { set left b; set right a }
+        device ${name}_${left}$row $nlvt -$centre $y bottom {*}$params
+        device ${name}_${right}$row $nlvt $centre $y bottom {*}$params
+        device ${name}_dl$row $nlvt -$dummy_x $y bottom {*}$dummy
+        device ${name}_dr$row $nlvt $dummy_x $y bottom {*}$dummy
+    }
+    return [list $centre $dummy_x $dummy_wide $wide [lindex [ring ${name}_a2] 3]]
 }
-set p1_top [lindex [ring p1_a2] 3]
+set p1_y0 [expr {$l1_top + 3.0}]
+lassign [pair_rows p1 $pair1_w $pair1_nf $pair1_l $p1_y0] p1_c p1_dx p1_dwide p1_wide p1_top
 
 # ROW RS: SOURCE RESISTORS
 # xrsp units outside, xrsn units inside.
@@ -508,24 +511,8 @@ set t2_y0 [expr {$t1_top + 2.0}]
 set t2_top [tail_rows t2 $tail2_bias_w $tail2_bias_nf $tail2_cm_w $tail2_cm_nf $tail_l $t2_y0]
 
 # ROW P2: STAGE 2 PAIR
-set p2_finger [fingers $pair2_w $pair2_nf]
-set p2_nf [expr {$pair2_nf / 2}]
-set p2_params [list w $p2_finger l $pair2_l nf $p2_nf viagb 100 viagt 100]
-set p2_dummy [list w $p2_finger l $pair2_l nf 1 viagb 100 viagt 100]
-lassign [size_of $nlvt {*}$p2_params] p2_wide p2_high
-lassign [size_of $nlvt {*}$p2_dummy] p2_dwide
-set p2_c [expr {($p2_wide + $gap) / 2.0}]
-set p2_dx [expr {$p2_wide + $gap / 2.0 + $gap + $p2_dwide / 2.0}]
 set p2_y0 [expr {$t2_top + 3.0}]
-foreach row {1 2} {
-    set y [expr {$p2_y0 + ($row - 1) * ($p2_high + $gap)}]
-    if {$row == 1} { set left a; set right b } else { set left b; set right a }
-    device p2_${left}$row $nlvt -$p2_c $y bottom {*}$p2_params
-    device p2_${right}$row $nlvt $p2_c $y bottom {*}$p2_params
-    device p2_dl$row $nlvt -$p2_dx $y bottom {*}$p2_dummy
-    device p2_dr$row $nlvt $p2_dx $y bottom {*}$p2_dummy
-}
-set p2_top [lindex [ring p2_a2] 3]
+lassign [pair_rows p2 $pair2_w $pair2_nf $pair2_l $p2_y0] p2_c p2_dx p2_dwide p2_wide p2_top
 
 # ROW L2: STAGE 2 LOADS AND RZ
 set l2_y0 [expr {$p2_top + 2.0}]

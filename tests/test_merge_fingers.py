@@ -12,12 +12,15 @@ LEFT = "X0 a g s vss sky130_fd_pr__nfet_01v8 ad=0.4 pd=3 as=0.8 ps=6 w=3 l=0.18\
 RIGHT = "X1 s g a vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=1 as=0.4 ps=3 w=3 l=0.18\n"
 
 
+def call(source, target):
+    return subprocess.run([sys.executable, str(TOOL), str(source), str(target)],
+                          capture_output=True, text=True, timeout=60)
+
+
 def run(tmp_path, body):
     source, target = tmp_path / "in.spice", tmp_path / "out.spice"
     source.write_text(HEAD + body + TAIL)
-    result = subprocess.run([sys.executable, str(TOOL), str(source), str(target)],
-                            capture_output=True, text=True, timeout=60)
-    return result, target
+    return call(source, target), target
 
 
 def devices(result, target):
@@ -82,14 +85,12 @@ def test_garbled_device_fails(tmp_path, body):
 
 
 def test_missing_file_fails(tmp_path):
-    result = subprocess.run([sys.executable, str(TOOL), str(tmp_path / "absent"), str(tmp_path / "out")],
-                            capture_output=True, text=True, timeout=60)
+    result = call(tmp_path / "absent", tmp_path / "out")
     assert result.returncode != 0 and not (tmp_path / "out").exists()
 
 
 def test_no_subcircuit_fails(tmp_path):
     source = tmp_path / "in.spice"
     source.write_text(LEFT)
-    result = subprocess.run([sys.executable, str(TOOL), str(source), str(tmp_path / "out")],
-                            capture_output=True, text=True, timeout=60)
+    result = call(source, tmp_path / "out")
     assert result.returncode != 0 and not (tmp_path / "out").exists()
