@@ -33,7 +33,7 @@ xdut inp inn outp outn clk cmp_en trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 
 * POLY NOISE CHECK
 * A lone res_high_po on its own net shows whether the kit's poly resistors make thermal noise
 * in this simulator. It is not connected to the lane.
-xrcheck check 0 0 sky130_fd_pr__res_high_po w=2 l=8.92
+xrcheck check 0 0 sky130_fd_pr__res_high_po_2p85 l=13.83
 icheck 0 check dc 1u ac 1
 
 .control
