@@ -20,12 +20,12 @@ cpdp inp 0 200f
 cpdn inn 0 200f
 
 * LANE, LOOPS OPEN AT THE PROBES
-xdut inp inn outp outn fbp fbn cmc1 cmg1 cmc2 cmg2 clk cmp_en
+xdut inp inn outp outn fbp fbn cmc1 cmg1 cmc2 cmg2 vx vxg clk cmp_en
 + trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 grunion_rx_open
 
 * PROBES
-* In every loop the driving side is y and the driven side is x: y is outp/outn, cmc1 or cmc2,
-* x is fbp/fbn, cmg1 or cmg2. Each vy source reads i(y) and each vinj source reads i(x), both
+* In every loop the driving side is y and the driven side is x: y is outp/outn, cmc1, cmc2 or vx,
+* x is fbp/fbn, cmg1, cmg2 or vxg. Each vy source reads i(y) and each vinj source reads i(x), both
 * flowing from y to x. Idle probes are zero sources, so the other loops stay closed.
 vyp outp jp 0
 vinjp jp fbp dc 0 ac 0
@@ -39,12 +39,15 @@ iinj1 0 j1 dc 0 ac 0
 vy2 cmc2 j2 0
 vinj2 j2 cmg2 dc 0 ac 0
 iinj2 0 j2 dc 0 ac 0
+vyb vx jb 0
+vinjb jb vxg dc 0 ac 0
+iinjb 0 jb dc 0 ac 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outp outn fbp fbn cmc1 cmg1 cmc2 cmg2 vyp#branch vyn#branch vinjp#branch vinjn#branch vy1#branch vinj1#branch vy2#branch vinj2#branch
+save outp outn fbp fbn cmc1 cmg1 cmc2 cmg2 vx vxg vyp#branch vyn#branch vinjp#branch vinjn#branch vy1#branch vinj1#branch vy2#branch vinj2#branch vyb#branch vinjb#branch
 
 * MAIN LOOP, DIFFERENTIAL
 alter @vinjp[acmag] = 0.5
@@ -82,5 +85,16 @@ alter @iinj2[acmag] = 0
 let tv = -ac5.v(cmc2) / ac5.v(cmg2)
 let ti = -ac6.vy2#branch / ac6.vinj2#branch
 wrdata loop_cmfb2.txt tv ti
+
+* VGS/R BIAS LOOP
+alter @vinjb[acmag] = 1
+ac dec 40 100k 20g
+alter @vinjb[acmag] = 0
+alter @iinjb[acmag] = 1
+ac dec 40 100k 20g
+alter @iinjb[acmag] = 0
+let tv = -ac7.v(vx) / ac7.v(vxg)
+let ti = -ac8.vyb#branch / ac8.vinjb#branch
+wrdata loop_bias.txt tv ti
 .endc
 .end

@@ -5,10 +5,10 @@
 .include strongarm.sp
 
 * LANE WITH LOOP-BREAK PORTS
-.subckt grunion_rx_open inp inn outp outn fbp fbn cmc1 cmg1 cmc2 cmg2
+.subckt grunion_rx_open inp inn outp outn fbp fbn cmc1 cmg1 cmc2 cmg2 vx vxg
 + clk cmp_en trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd vss
 xcore inp inn outp outn fbp fbn cmc1 cmg1 cmc2 cmg2 nbias vref1 vref2 vdd vss tia_core
-xbias nbias ndac vref1 vref2 vdd vss beta_bias
+xbias nbias ndac vref1 vref2 vdd vss vx vxg beta_bias
 xdac inp inn trim5 trim4 trim3 trim2 trim1 trim0 ndac vdd vss trim_dac
 xcmp outp outn clk cmp_en cmp vdd vss strongarm
 
@@ -21,6 +21,6 @@ cwire_outn outn vss 4f
 
 * LANE WITH LOOPS CLOSED
 .subckt grunion_rx inp inn outp outn clk cmp_en trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd vss
-xlane inp inn outp outn outp outn cmc1 cmc1 cmc2 cmc2
+xlane inp inn outp outn outp outn cmc1 cmc1 cmc2 cmc2 vx vx
 + clk cmp_en trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd vss grunion_rx_open
 .ends grunion_rx

@@ -16,7 +16,7 @@ def figures(result):
     for line in result.stdout.strip().splitlines():
         name, value = line.split(" = ")
         values[name] = float(value)
-    assert list(values) == ["pm_main_deg", "pm_cmfb1_deg", "pm_cmfb2_deg"]
+    assert list(values) == ["pm_main_deg", "pm_cmfb1_deg", "pm_cmfb2_deg", "pm_bias_deg"]
     return values
 
 
@@ -64,7 +64,7 @@ def stable(tmp_path):
 
 def test_two_pole_loop(tmp_path, stable):
     main = write_probes(tmp_path / "main.txt", two_pole(100, 1e6, 1e8))
-    values = figures(run(main, stable, stable, cwd=tmp_path))
+    values = figures(run(main, stable, stable, stable, cwd=tmp_path))
     expected = two_pole_margin(100, 1e6, 1e8)
     assert 50 < expected < 55
     assert values["pm_main_deg"] == pytest.approx(expected, abs=0.3)
@@ -74,58 +74,60 @@ def test_two_pole_loop(tmp_path, stable):
 def test_equal_ratios(tmp_path, stable):
     gain = two_pole(100, 1e6, 1e8)
     main = write_probes(tmp_path / "main.txt", gain, current_ratio=2 * gain + 1)
-    values = figures(run(main, stable, stable, cwd=tmp_path))
+    values = figures(run(main, stable, stable, stable, cwd=tmp_path))
     assert values["pm_main_deg"] == pytest.approx(two_pole_margin(100, 1e6, 1e8), abs=0.3)
 
 
 def test_files_keep_their_names(tmp_path, stable):
     wide = write_probes(tmp_path / "wide.txt", two_pole(100, 1e6, 1e9))
     narrow = write_probes(tmp_path / "narrow.txt", two_pole(100, 1e6, 3e7))
-    values = figures(run(stable, wide, narrow, cwd=tmp_path))
+    middle = write_probes(tmp_path / "middle.txt", two_pole(100, 1e6, 1e8))
+    values = figures(run(stable, wide, narrow, middle, cwd=tmp_path))
     assert values["pm_cmfb1_deg"] == pytest.approx(two_pole_margin(100, 1e6, 1e9), abs=0.3)
     assert values["pm_cmfb2_deg"] == pytest.approx(two_pole_margin(100, 1e6, 3e7), abs=0.3)
+    assert values["pm_bias_deg"] == pytest.approx(two_pole_margin(100, 1e6, 1e8), abs=0.3)
 
 
 @pytest.mark.parametrize("first, second", [(-150, -120), (-120, -150)])
 def test_worst_of_three_crossings(tmp_path, stable, first, second):
     main = write_probes(tmp_path / "main.txt", stepped_phase(first, second))
-    values = figures(run(main, stable, stable, cwd=tmp_path))
+    values = figures(run(main, stable, stable, stable, cwd=tmp_path))
     assert values["pm_main_deg"] == pytest.approx(30.0, abs=1e-6)
 
 
 def test_negative_margin(tmp_path, stable):
     main = write_probes(tmp_path / "main.txt", stepped_phase(-200, -200))
-    values = figures(run(main, stable, stable, cwd=tmp_path))
+    values = figures(run(main, stable, stable, stable, cwd=tmp_path))
     assert values["pm_main_deg"] == pytest.approx(-20.0, abs=1e-6)
 
 
 def test_no_crossing(tmp_path, stable):
     main = write_probes(tmp_path / "main.txt", 2 + 1e3 / (1 + 1j * FREQUENCY / 1e4))
-    assert fails(run(main, stable, stable, cwd=tmp_path))
+    assert fails(run(main, stable, stable, stable, cwd=tmp_path))
 
 
 def test_missing_file(tmp_path, stable):
-    assert fails(run(stable, tmp_path / "none.txt", stable, cwd=tmp_path))
+    assert fails(run(stable, tmp_path / "none.txt", stable, stable, cwd=tmp_path))
 
 
 def test_empty_file(tmp_path, stable):
     (tmp_path / "empty.txt").write_text("")
-    assert fails(run(stable, stable, tmp_path / "empty.txt", cwd=tmp_path))
+    assert fails(run(stable, stable, stable, tmp_path / "empty.txt", cwd=tmp_path))
 
 
 def test_real_columns(tmp_path, stable):
     gain = two_pole(100, 1e6, 1e8)
     np.savetxt(tmp_path / "real.txt", np.column_stack([FREQUENCY, gain.real, gain.real]),
                header="frequency tv ti", comments=" ")
-    assert fails(run(tmp_path / "real.txt", stable, stable, cwd=tmp_path))
+    assert fails(run(tmp_path / "real.txt", stable, stable, stable, cwd=tmp_path))
 
 
 def test_garbled_row(tmp_path, stable):
     lines = stable.read_text().splitlines()
     lines[300] = lines[300][:20]
     (tmp_path / "cut.txt").write_text("\n".join(lines) + "\n")
-    assert fails(run(stable, tmp_path / "cut.txt", stable, cwd=tmp_path))
+    assert fails(run(stable, tmp_path / "cut.txt", stable, stable, cwd=tmp_path))
 
 
 def test_wrong_count(tmp_path, stable):
-    assert fails(run(stable, stable, cwd=tmp_path))
+    assert fails(run(stable, stable, stable, cwd=tmp_path))

@@ -4,7 +4,7 @@ import numpy as np
 
 from wavefile import read_table, wave_path
 
-LOOPS = ["main", "cmfb1", "cmfb2"]
+LOOPS = ["main", "cmfb1", "cmfb2", "bias"]
 
 
 def read_probes(path):
@@ -38,7 +38,7 @@ def phase_margins(gain):
 
 def main(argv):
     if len(argv) != 1 + len(LOOPS):
-        print("usage: loop_margin.py MAIN_FILE CMFB1_FILE CMFB2_FILE", file=sys.stderr)
+        print("usage: loop_margin.py MAIN_FILE CMFB1_FILE CMFB2_FILE BIAS_FILE", file=sys.stderr)
         return 2
     results = []
     for loop, name in zip(LOOPS, argv[1:]):

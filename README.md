@@ -142,10 +142,10 @@ search would otherwise trim out the data.
 | tia_stage2 | spice/tia_stage2.sp | lvt NMOS pair, res_high_po loads, split tail |
 | cmfb_amp | spice/cmfb_amp.sp | current-mirror OTA with its own dominant-pole MIM |
 | tia_core | spice/tia_core.sp, layout/tia_core.tcl | both stages, both CMFB amplifiers, crossed Rf, Miller Cc with Rz, CM sense resistors; drawn in Magic |
-| beta_bias | spice/beta_bias.sp | NMOS beta multiplier with start-up, which biases a Vgs/R current for the tails, the DAC and the CM references |
+| beta_bias | spice/beta_bias.sp | NMOS beta multiplier with start-up, which biases a Vgs/R current for the tails, the DAC and the CM references; its loop breaks at vx and vxg |
 | trim_dac | spice/trim_dac.sp | 6-bit binary NMOS sinks steered to inp or inn, own switch drivers |
 | strongarm | spice/strongarm.sp | StrongARM comparator, NAND SR latch, clock gate |
-| grunion_rx | spice/grunion_rx.sp | analog top; grunion_rx_open brings the three loops out for the loop bench |
+| grunion_rx | spice/grunion_rx.sp | analog top; grunion_rx_open brings the four loops out for the loop bench |
 | sar_cal | rtl/sar_cal.sv | 6-bit SAR search, once after reset, with a settling wait |
 
 Every resistor is one of the kit's fixed-width res_high_po devices. Rf, the loads, the bias resistors and the

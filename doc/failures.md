@@ -109,3 +109,10 @@ the extraction replaces them.
 ## Planted start-up fault no longer applied
 After the finger counts went into beta_bias.sp, the start-up fault's patch no longer applied, which sign-off
 would have counted as a fault not caught. The patch was made again against the new file.
+
+## Vgs/R loop with 18 to 27 degrees of margin
+The follower loop that holds the Vgs reference across its resistor was first built without compensation.
+Broken at the reference device's gate, it crossed unity near the pole that 1/gm of the follower makes with that
+gate, and had 18 to 27 degrees of margin over 12 corners and crossings. A 0.8 pF MIM at the high-impedance node
+between the reference device and the follower makes the dominant pole, which gives 73 to 79 degrees. The loop
+now comes out to the ports vx and vxg, so that the loop bench measures it as the own row pm_bias.
