@@ -118,7 +118,7 @@ below are the ones that bear on the crossings, the resistor widths, the finger c
        follower holds across a resistor of the load's unit width. The tails are 20% wider and the stage 2
        drop is 0.42 V.
      - the project's configuration crossed.toml (rows saturation_margin, pm_main, pm_cmfb1, pm_cmfb2,
-       transimpedance, bandwidth, hd3, startup at seven crossings) in the CI run of commit f059742, and
+       transimpedance, bandwidth, hd3, startup at seven crossings) in the CI run of commit cc1886d, and
        `make crossings` (60 crossings) run at commit 42d5a9b
    * - 12
      - res_high_po at widths of 1, 2, 3, 4 and 10 um uses the generic model. Magic draws only the five
@@ -127,14 +127,14 @@ below are the ones that bear on the crossings, the resistor widths, the finger c
      - serious
      - Every resistor is a fixed-width device. Rf, the loads, the bias resistors and the replica
        references share the 2.85 um width; degeneration and Rz use 5.73 um and the sense resistors 0.69 um.
-     - LVS of the drawn core and every row of the lane on the extracted core, CI run of commit f059742
+     - LVS of the drawn core and every row of the lane on the extracted core, CI run of commit cc1886d
    * - 13
      - The models bin by finger width, so a single-finger schematic of a fingered device is about 10% off
        in current.
      - serious
      - Every MOSFET carries its drawn finger count, and the drawn fingers keep the schematic's finger
        width.
-     - LVS of the drawn core and every row of the lane on the extracted core, CI run of commit f059742
+     - LVS of the drawn core and every row of the lane on the extracted core, CI run of commit cc1886d
    * - 14
      - A strapped Rf unit cannot fail the bandwidth row, the one row of the core's own configuration, since
        a shorter Rf raises bandwidth. The plan assumed that LVS does not compare resistor bodies, so the
@@ -144,4 +144,4 @@ below are the ones that bear on the crossings, the resistor widths, the finger c
        two series Rf units before comparing sizes and finds half the length. The extraction then stops, so
        the lane's transimpedance row cannot run on the faulted core, and the fault sits in the core's
        configuration with LVS as its catch.
-     - fault rf_unit_strapped in tia_core.toml, caught by lvs in the CI run of commit f059742
+     - fault rf_unit_strapped in tia_core.toml, caught by lvs in the CI run of commit cc1886d

@@ -20,8 +20,8 @@ simulated in ngspice.
 
 ## Results
 
-Every figure below comes from one run: `make test` in .ci/run on a clean clone of commit f059742 with an
-empty HOME, which ended in 17 min 53 s on 8 cores with SIGNOFF PASS for crossed.toml and tia_core.toml and
+Every figure below comes from one run: `make test` in .ci/run on a clean clone of commit cc1886d with an
+empty HOME, which ended in 16 min 13 s on 8 cores with SIGNOFF PASS for crossed.toml and tia_core.toml and
 SIGNOFF OPEN for grunion.toml, where only the parts listed in signoff/pending are open. Every row of the lane
 simulates the drawn core from its extracted layout (Magic's capacitance extraction, with each device's fingers
 joined back into one instance by tools/merge_fingers.py) and the other blocks from their schematics. Mismatch
@@ -36,22 +36,23 @@ rows take 10 fixed seeds at each corner. Rows marked own are the project's, besi
 | pm_main | >= 50 | deg | 62.3 | 65.1 | 64.1 | 59.8 |
 | pm_cmfb1 | >= 50 | deg | 74.5 | 78.3 | 71.1 | 68.6 |
 | pm_cmfb2 | >= 50 | deg | 81.7 | 84.2 | 79.7 | 77.7 |
-| offset_residual, worst of 10 seeds | <= 8 | mV | 3.80 | 3.64 | 3.21 | 3.96 |
-| offset_untrimmed, worst of 10 seeds | reported | mV | 5.60 | 5.62 | 5.80 | 5.53 |
-| trim_range, least of 10 seeds | >= 1 | codes | 26 | 26 | 26 | 26 |
+| offset_residual, worst of 10 seeds | <= 8 | mV | 4.24 | 3.92 | 4.19 | 4.60 |
+| offset_untrimmed, worst of 10 seeds | reported | mV | 5.55 | 5.57 | 5.74 | 5.49 |
+| trim_range, least of 10 seeds | >= 1 | codes | 25 | 25 | 25 | 25 |
 | comparator_offset, sigma of 10 seeds | <= 2 | mV | 1.65 | 1.58 | 1.53 | 1.73 |
 | hd3 | <= -40 | dBc | -56.8 | -47.6 | -53.3 | -67.5 |
 | supply_current | <= 5 (tt) | mA | 2.72 | not required | not required | not required |
 | startup | >= 1 |  | 1 | 1 | 1 | 1 |
+| pm_bias (own) | >= 50 | deg | 73.6 | 75.0 | 78.7 | 72.6 |
 | saturation_margin (own) | >= 50 | mV | 363 | 208 | 177 | 436 |
 | cmfb1_level (own) | <= 10 | mV | 0.39 | 0.39 | 0.03 | 0.30 |
 | cmfb2_level (own) | <= 10 | mV | 0.50 | 0.50 | 0.14 | 0.40 |
-| cal_wait (own) | >= 100 | ns | 570 | 458 | 485 | 655 |
+| cal_wait (own) | >= 100 | ns | 552 | 436 | 456 | 638 |
 
 The core's own configuration, tia_core.toml, passed DRC in KLayout's and Magic's decks, LVS and extraction in
 the same run, and its bandwidth row on Magic's extraction as written (fingers not joined) gave 288 MHz at
 ss_hot, the same as the lane's. The noise figure comes from .noise with the comparator's clock stopped. With
-10 seeds, the comparator's offsets run from -2.8 to +2.2 mV, and the 40 calibrations ended on codes 26 to 36
+10 seeds, the comparator's offsets run from -2.8 to +2.2 mV, and the 40 calibrations ended on codes 25 to 37
 of 0 to 63.
 
 The remaining rows of the specification are not built yet and stand in signoff/pending: the model's HD3
@@ -70,15 +71,15 @@ The locked corners put the resistor and capacitor corner with the transistor cor
 them, so the crossings below run as corners of the project's own configuration, signoff/crossed.toml, with
 the levels, ac, loop, hd3 and startup benches on the extracted core. Figures are from the same CI run.
 
-| crossing | process | vdd | temp | passives | saturation margin, mV | Zt, dBohm | f3dB, MHz | pm main, cmfb1, cmfb2, deg | hd3, dBc |
+| crossing | process | vdd | temp | passives | saturation margin, mV | Zt, dBohm | f3dB, MHz | pm main, cmfb1, cmfb2, bias, deg | hd3, dBc |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_hot_rlow | ss | 1.62 | 85 | low | 133 | 68.71 | 427 | 62.4, 80.1, 85.3 | -60.2 |
-| ss_cold_rlow | ss | 1.62 | -40 | low | 122 | 68.54 | 505 | 60.5, 73.7, 81.3 | -65.8 |
-| sf_cold_rlow | sf | 1.62 | -40 | low | 131 | 68.55 | 505 | 60.5, 74.7, 82.1 | -63.6 |
-| ff_hot_rhigh | ff | 1.62 | 85 | high | 294 | 71.41 | 292 | 64.9, 77.1, 83.4 | -46.2 |
-| tt_cold_rlow | tt | 1.98 | -40 | low | 379 | 68.64 | 529 | 59.9, 69.4, 78.4 | -68.0 |
-| sf_hot_rhigh | sf | 1.62 | 85 | high | 242 | 71.32 | 283 | 65.4, 79.2, 84.8 | -45.0 |
-| fs_hot_rlow | fs | 1.62 | 85 | low | 60 | 68.82 | 441 | 61.5, 78.3, 84.1 | -61.5 |
+| ss_hot_rlow | ss | 1.62 | 85 | low | 133 | 68.71 | 427 | 62.4, 80.1, 85.3, 72.8 | -60.2 |
+| ss_cold_rlow | ss | 1.62 | -40 | low | 122 | 68.54 | 505 | 60.5, 73.7, 81.3, 76.6 | -65.8 |
+| sf_cold_rlow | sf | 1.62 | -40 | low | 131 | 68.55 | 505 | 60.5, 74.7, 82.1, 75.2 | -63.6 |
+| ff_hot_rhigh | ff | 1.62 | 85 | high | 294 | 71.41 | 292 | 64.9, 77.1, 83.4, 73.7 | -46.2 |
+| tt_cold_rlow | tt | 1.98 | -40 | low | 379 | 68.64 | 529 | 59.9, 69.4, 78.4, 73.0 | -68.0 |
+| sf_hot_rhigh | sf | 1.62 | 85 | high | 242 | 71.32 | 283 | 65.4, 79.2, 84.8, 74.2 | -45.0 |
+| fs_hot_rlow | fs | 1.62 | 85 | low | 60 | 68.82 | 441 | 61.5, 78.3, 84.1, 73.4 | -61.5 |
 
 The bias starts at every crossing. The first cut failed here: at ss and fs, 1.62 V, 85 C with low
 resistors the stage tails were in triode and both CMFB loops had 15 to 18 degrees of margin, because the beta
@@ -87,8 +88,9 @@ multiplier's 1/(mu R^2) current made every load drop grow as 1/(mu R). The core 
 
 `make crossings` runs every crossing of the five process corners, low, nominal and high passives, 1.62 and
 1.98 V and -40 and 85 C, 60 in all, with the levels, ac, loop, startup and comparator benches, outside CI. Its
-last run, on the extracted core at commit 42d5a9b, ended in SIGNOFF PASS in about 10 minutes. The worst of
-each row over the 60 crossings:
+last run, on the extracted core at commit 42d5a9b, before the bias loop was compensated and measured, ended in
+SIGNOFF PASS in about 10 minutes. The compensation capacitor does not move the operating point, and the bias
+loop's margin was not part of that run. The worst of each row over the 60 crossings:
 
 | row | limit | worst | where |
 |---|---|---|---|
