@@ -119,7 +119,7 @@ below are the ones that bear on the crossings, the resistor widths, the finger c
        drop is 0.42 V.
      - the project's configuration crossed.toml (rows saturation_margin, pm_main, pm_cmfb1, pm_cmfb2,
        transimpedance, bandwidth, hd3, startup at seven crossings) in the CI run of commit cc1886d, and
-       `make crossings` (60 crossings) run at commit 42d5a9b
+       `make crossings` (60 crossings) run at commit 434e2cf
    * - 12
      - res_high_po at widths of 1, 2, 3, 4 and 10 um uses the generic model. Magic draws only the five
        characterised widths, and extraction returns them as the fixed-width devices, so schematic and

@@ -88,9 +88,8 @@ multiplier's 1/(mu R^2) current made every load drop grow as 1/(mu R). The core 
 
 `make crossings` runs every crossing of the five process corners, low, nominal and high passives, 1.62 and
 1.98 V and -40 and 85 C, 60 in all, with the levels, ac, loop, startup and comparator benches, outside CI. Its
-last run, on the extracted core at commit 42d5a9b, before the bias loop was compensated and measured, ended in
-SIGNOFF PASS in about 10 minutes. The compensation capacitor does not move the operating point, and the bias
-loop's margin was not part of that run. The worst of each row over the 60 crossings:
+last run, on the extracted core at commit 434e2cf, ended in SIGNOFF PASS in about 8 minutes on 8 cores. The
+worst of each row over the 60 crossings:
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -99,6 +98,7 @@ loop's margin was not part of that run. The worst of each row over the 60 crossi
 | bandwidth | >= 250 MHz | 283 MHz | sf, 1.62 V, 85 C, high |
 | pm_main | >= 50 deg | 59.8 deg | fs, 1.98 V, -40 C, low |
 | pm_cmfb1, pm_cmfb2 | >= 50 deg | 64.6, 75.0 deg | fs, 1.98 V, -40 C, high |
+| pm_bias | >= 50 deg | 69.3 deg | ff, 1.98 V, 85 C, low |
 | CMFB levels | <= 10 mV | 1.15 mV | fs, 1.98 V, 85 C, low |
 | comparator systematic offset | within 2 mV | 0.002 mV | every crossing |
 | startup | started | started | every crossing |
