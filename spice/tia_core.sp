@@ -18,9 +18,9 @@ xrfn1 fbn rfn vss sky130_fd_pr__res_high_po_2p85 l=6.4 ; matches xrfp1
 xrfn2 rfn inp vss sky130_fd_pr__res_high_po_2p85 l=6.4 ; matches xrfp1
 
 * COMMON-MODE SENSE
-xrs1p midp cm1 vss sky130_fd_pr__res_high_po_0p69 l=51.9 ; 25 kOhm, 23 RL1
+xrs1p midp cm1 vss sky130_fd_pr__res_high_po_0p69 l=51.9 ; 25 kOhm, 26 RL1, loads stage 1 little
 xrs1n midn cm1 vss sky130_fd_pr__res_high_po_0p69 l=51.9 ; matches xrs1p
-xrs2p outp cm2 vss sky130_fd_pr__res_high_po_0p69 l=41.3 ; 20 kOhm, 33 RL2
+xrs2p outp cm2 vss sky130_fd_pr__res_high_po_0p69 l=41.3 ; 20 kOhm, 36 RL2, loads stage 2 little
 xrs2n outn cm2 vss sky130_fd_pr__res_high_po_0p69 l=41.3 ; matches xrs2p
 
 * CMFB AMPLIFIERS
