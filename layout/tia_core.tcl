@@ -615,6 +615,13 @@ proc sd_vias {inst parity y} {
     return $xs
 }
 
+proc strap_to {inst parity y x} {
+    # every other strip of inst onto a metal2 strap at y, run out to a via2 at column x
+    set xs [sd_vias $inst $parity $y]
+    hwire metal2 $y [tcl::mathfunc::min $x {*}$xs] [tcl::mathfunc::max $x {*}$xs]
+    via2 $x $y
+}
+
 proc strip_mid {inst} {
     set strip [lindex [strips $::t $inst] 0]
     return [expr {([lindex $strip 1] + [lindex $strip 2]) / 2.0}]
@@ -713,18 +720,10 @@ foreach {row a b} {1 p1_a1 p1_b1 2 p1_a2 p1_b2} {
     set ty(sn) [expr {$yc - 0.35}]
     set ty(midn) [expr {$yc + 0.35}]
     set ty(midp) [expr {$yc + 1.05}]
-    set xs [sd_vias $a 0 $ty(sp)]
-    hwire metal2 $ty(sp) -$x_src [tcl::mathfunc::max {*}$xs]
-    via2 -$x_src $ty(sp)
-    set xs [sd_vias $a 1 $ty(midn)]
-    hwire metal2 $ty(midn) [tcl::mathfunc::min {*}$xs] $x_mid
-    via2 $x_mid $ty(midn)
-    set xs [sd_vias $b 0 $ty(sn)]
-    hwire metal2 $ty(sn) [tcl::mathfunc::min {*}$xs] $x_src
-    via2 $x_src $ty(sn)
-    set xs [sd_vias $b 1 $ty(midp)]
-    hwire metal2 $ty(midp) -$x_mid [tcl::mathfunc::max {*}$xs]
-    via2 -$x_mid $ty(midp)
+    strap_to $a 0 $ty(sp) -$x_src
+    strap_to $a 1 $ty(midn) $x_mid
+    strap_to $b 0 $ty(sn) $x_src
+    strap_to $b 1 $ty(midp) -$x_mid
     tie_dummy p1_dl$row
     tie_dummy p1_dr$row
     ring_rails p1_dl$row -$x_vss $x_vss
@@ -821,12 +820,8 @@ foreach {row a b} {1 p2_a1 p2_b1 2 p2_a2 p2_b2} {
     set xs [concat [sd_vias $a 0 $ty(tail)] [sd_vias $b 0 $ty(tail)]]
     hwire metal2 $ty(tail) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     set p2_tail($row) $ty(tail)
-    set xs [sd_vias $a 1 $ty(outn)]
-    hwire metal2 $ty(outn) [tcl::mathfunc::min {*}$xs] $x_out2
-    via2 $x_out2 $ty(outn)
-    set xs [sd_vias $b 1 $ty(outp)]
-    hwire metal2 $ty(outp) -$x_out2 [tcl::mathfunc::max {*}$xs]
-    via2 -$x_out2 $ty(outp)
+    strap_to $a 1 $ty(outn) $x_out2
+    strap_to $b 1 $ty(outp) -$x_out2
     tie_dummy p2_dl$row
     tie_dummy p2_dr$row
     ring_rails p2_dl$row -$x_vss $x_vss
