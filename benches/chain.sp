@@ -20,14 +20,16 @@ xsar rst_n clk cmp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en done sar_cal_logic
 
 .control
 set num_threads=1
-save outp outn cmp_en done trim5 trim4 trim3 trim2 trim1 trim0
+save outp outn cmp_en done rst_n trim5 trim4 trim3 trim2 trim1 trim0
 tran 20p 1.75u 0 20p
 
-* CALIBRATION RESULT BEFORE THE PATTERN
+* CALIBRATION RESULT, 100 NS AFTER DONE
 let bits = (v(trim5) gt 0.9)*32 + (v(trim4) gt 0.9)*16 + (v(trim3) gt 0.9)*8 + (v(trim2) gt 0.9)*4 + (v(trim1) gt 0.9)*2 + (v(trim0) gt 0.9)
-meas tran code find bits at=1.58u
+meas tran t_done when v(done)=0.9 rise=1
+let t_result = t_done + 100n
+meas tran code find bits at=t_result
 let vdiff = v(outp) - v(outn)
-meas tran offset_v find vdiff at=1.58u
+meas tran offset_v find vdiff at=t_result
 let offset_mv = offset_v*1e3
 echo "offset_mv = $&offset_mv"
 
@@ -36,6 +38,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata chain_wave.txt v(outp)-v(outn) v(done)
 let cm = (v(outp) + v(outn))/2
-wrdata chain_settle.txt cm vdiff v(cmp_en)
+wrdata chain_settle.txt cm vdiff v(cmp_en) v(rst_n)
 .endc
 .end

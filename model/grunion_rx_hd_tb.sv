@@ -2,11 +2,7 @@
 `timescale 1ps/1fs
 
 module grunion_rx_hd_tb #(
-  parameter real F0        = 100e6,  // Hz
-  parameter real AMPLITUDE = 40e-6,  // A peak, into inp and out of inn
-  parameter int  STEP_PS   = 10,
-  parameter int  SETTLE    = 10,     // periods before the window
-  parameter int  PERIODS   = 10      // periods in the window
+  parameter int STEP_PS = 10
 );
 
   real  iin;
@@ -16,43 +12,52 @@ module grunion_rx_hd_tb #(
   logic cmp_en = 1'b0;
   logic [5:0] trim = 6'b100000;
 
-  localparam real START = SETTLE / F0;
-  localparam real OMEGA = 2.0 * 3.14159265358979323846 * F0;
-
   grunion_rx_model #(.STEP_PS(STEP_PS)) dut (
     .iin(iin), .clk(clk), .cmp_en(cmp_en), .trim(trim), .vout(vout), .cmp(cmp)
   );
 
-  harmonic_meter #(.F0(F0), .START(START), .PERIODS(PERIODS)) meter_in ();
-  harmonic_meter #(.F0(F0), .START(START), .PERIODS(PERIODS)) meter_mid ();
-  harmonic_meter #(.F0(F0), .START(START), .PERIODS(PERIODS)) meter_out ();
+  harmonic_meter meter_in ();
+  harmonic_meter meter_mid ();
+  harmonic_meter meter_out ();
 
   // DRIVE AND SAMPLE
   // Half a step ahead of the model, the drive takes the value of the next step's end, and the
-  // meters read the nodes of the step just taken.
+  // meters read the nodes of the step just taken. The window holds only whole periods and
+  // whole steps, so the meters need no window function.
   initial begin : drive
-    real step, time_s;
-    int n, last;
+    real f0, amplitude, step, omega, start;
+    int settle, periods, n, last;
+    if (!$value$plusargs("f0=%f", f0)) f0 = 100e6;
+    if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 40e-6;
+    if (!$value$plusargs("settle=%d", settle)) settle = 10;
+    if (!$value$plusargs("periods=%d", periods)) periods = 10;
     step = STEP_PS * 1e-12;
-    last = $rtoi((SETTLE + PERIODS) / F0 / step + 0.5);
+    if (f0 <= 0.0 || settle < 0 || periods < 1) $fatal(1, "grunion_rx_hd_tb: bad drive settings");
+    if ($rtoi(1.0 / f0 / step + 0.5) * step * f0 - 1.0 > 1e-9 ||
+        1.0 - $rtoi(1.0 / f0 / step + 0.5) * step * f0 > 1e-9)
+      $fatal(1, "grunion_rx_hd_tb: a period of %g Hz is not a whole number of %0d ps steps", f0, STEP_PS);
+
+    omega = 2.0 * 3.14159265358979323846 * f0;
+    start = settle / f0;
+    meter_in.setup(f0, start, periods);
+    meter_mid.setup(f0, start, periods);
+    meter_out.setup(f0, start, periods);
+    last = $rtoi((settle + periods) / f0 / step + 0.5);
+
     iin = 0.0;
     #(STEP_PS / 2.0);
     for (n = 0; n <= last; n++) begin
-      time_s = n * step;
-      meter_in.add(time_s, dut.vi);
-      meter_mid.add(time_s, dut.vm);
-      meter_out.add(time_s, dut.vo);
-      iin = AMPLITUDE * $sin(OMEGA * (n + 1) * step);
+      meter_in.add(n * step, dut.vi);
+      meter_mid.add(n * step, dut.vm);
+      meter_out.add(n * step, dut.vo);
+      iin = amplitude * $sin(omega * (n + 1) * step);
       #(STEP_PS);
     end
 
     $display("vi_amplitude = %.6e", meter_in.amplitude(1));
     $display("vm_amplitude = %.6e", meter_mid.amplitude(1));
     $display("vo_amplitude = %.6e", meter_out.amplitude(1));
-    $display("vi_phase = %.6f", meter_in.phase(1));
-    $display("vm_phase = %.6f", meter_mid.phase(1));
-    $display("vo_phase = %.6f", meter_out.phase(1));
-    $display("zt_ohm = %.6e", meter_out.amplitude(1) / AMPLITUDE);
+    $display("zt_ohm = %.6e", meter_out.amplitude(1) / amplitude);
     $display("hd3_dbc = %.4f", meter_out.level_dbc(3));
     $display("hd5_dbc = %.4f", meter_out.level_dbc(5));
     $finish;

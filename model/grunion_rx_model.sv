@@ -17,6 +17,7 @@ module grunion_rx_model #(
   // current into a node is the current into p less the current into n, so every element keeps
   // the value of one of its halves.
   real rf, c_in, c_mid, c_out, c_comp, r_zero;
+  real c_in_mid, c_mid_out;                     // pair gate-drain bridges, each to the opposite side
   real s1_gm1, s1_gm3, s1_gm5, s1_gm7, s1_gm9;  // stage 1 input-related, A/V^n
   real s1_g1, s1_g3, s1_g5, s1_g7, s1_g9;       // stage 1 output-related, A/V^n
   real s2_gm1, s2_gm3, s2_gm5, s2_gm7, s2_gm9;
@@ -26,7 +27,7 @@ module grunion_rx_model #(
   real dac_bit0, dac_bit1, dac_bit2, dac_bit3, dac_bit4, dac_bit5;
   real cmp_offset;                              // comparator trip point on vout
 
-  localparam int KEYS = 35;
+  localparam int KEYS = 37;
 
   // STATE
   real vi, vm, vo, vc;  // input node, stage 1 output, output, voltage across Cc from the vm side
@@ -69,35 +70,37 @@ module grunion_rx_model #(
   endtask
 
   // NEWTON STEP
-  // Solves (C/h - w dF/dx) dx = r for the four states, where w is 1/2 for the trapezoid and 1
-  // with C/h = 0 for the operating point. The input node and the Cc state each touch only two
-  // others, so they are eliminated first and a 2 x 2 system in dvm and dvo is left.
+  // Solves (C/h - w dF/dx) dx = r for the four states, where C is the capacitance matrix, w is
+  // 1/2 for the trapezoid and 1 with C/h = 0 for the operating point. The input node and the Cc
+  // state each touch only two others, so they are eliminated first and a 2 x 2 system in dvm
+  // and dvo is left.
   real d_in, d_mid, d_out, d_comp;
 
   task newton_step(input real w, input real over_h, input real r_in, input real r_mid,
                    input real r_out, input real r_comp);
-    real grf, gz, a00, a02, a10, a11, a12, a13, a20, a21, a22, a23, a31, a32, a33;
+    real grf, gz, a00, a01, a02, a10, a11, a12, a13, a20, a21, a22, a23, a31, a32, a33;
     real b11, b12, b21, b22, q1, q2, det;
     grf = 1.0 / rf;
     gz  = 1.0 / r_zero;
-    a00 = over_h * c_in + w * grf;
+    a00 = over_h * (c_in + c_in_mid) + w * grf;
+    a01 = over_h * c_in_mid;
     a02 = w * grf;
-    a10 = -w * odd_slope(vi + vos, s1_gm1, s1_gm3, s1_gm5, s1_gm7, s1_gm9);
-    a11 = over_h * c_mid + w * (odd_slope(vm, s1_g1, s1_g3, s1_g5, s1_g7, s1_g9) + gz);
-    a12 = w * gz;
+    a10 = over_h * c_in_mid - w * odd_slope(vi + vos, s1_gm1, s1_gm3, s1_gm5, s1_gm7, s1_gm9);
+    a11 = over_h * (c_mid + c_in_mid + c_mid_out) + w * (odd_slope(vm, s1_g1, s1_g3, s1_g5, s1_g7, s1_g9) + gz);
+    a12 = over_h * c_mid_out + w * gz;
     a13 = -w * gz;
     a20 = w * grf;
-    a21 = -w * (odd_slope(vm, s2_gm1, s2_gm3, s2_gm5, s2_gm7, s2_gm9) - gz);
-    a22 = over_h * c_out + w * (odd_slope(vo, s2_g1, s2_g3, s2_g5, s2_g7, s2_g9) + grf + gz);
+    a21 = over_h * c_mid_out - w * (odd_slope(vm, s2_gm1, s2_gm3, s2_gm5, s2_gm7, s2_gm9) - gz);
+    a22 = over_h * (c_out + c_mid_out) + w * (odd_slope(vo, s2_g1, s2_g3, s2_g5, s2_g7, s2_g9) + grf + gz);
     a23 = -w * gz;
     a31 = -w * gz;
     a32 = -w * gz;
     a33 = over_h * c_comp + w * gz;
 
-    // d_in = (r_in - a02 d_out) / a00 and d_comp = (r_comp - a31 d_mid - a32 d_out) / a33
-    b11 = a11 - a13 * a31 / a33;
+    // d_in = (r_in - a01 d_mid - a02 d_out) / a00 and d_comp = (r_comp - a31 d_mid - a32 d_out) / a33
+    b11 = a11 - a10 * a01 / a00 - a13 * a31 / a33;
     b12 = a12 - a10 * a02 / a00 - a13 * a32 / a33;
-    b21 = a21 - a23 * a31 / a33;
+    b21 = a21 - a20 * a01 / a00 - a23 * a31 / a33;
     b22 = a22 - a20 * a02 / a00 - a23 * a32 / a33;
     q1  = r_mid - a10 * r_in / a00 - a13 * r_comp / a33;
     q2  = r_out - a20 * r_in / a00 - a23 * r_comp / a33;
@@ -105,7 +108,7 @@ module grunion_rx_model #(
     if (det == 0.0) $fatal(1, "grunion_rx_model: singular Newton step");
     d_mid  = (q1 * b22 - q2 * b12) / det;
     d_out  = (b11 * q2 - b21 * q1) / det;
-    d_in   = (r_in - a02 * d_out) / a00;
+    d_in   = (r_in - a01 * d_mid - a02 * d_out) / a00;
     d_comp = (r_comp - a31 * d_mid - a32 * d_out) / a33;
 
     vi = vi + d_in;
@@ -113,6 +116,19 @@ module grunion_rx_model #(
     vo = vo + d_out;
     vc = vc + d_comp;
   endtask
+
+  // NODE CHARGES
+  function real charge_in();
+    charge_in = c_in * vi + c_in_mid * (vi + vm);
+  endfunction
+
+  function real charge_mid();
+    charge_mid = c_mid * vm + c_in_mid * (vi + vm) + c_mid_out * (vm + vo);
+  endfunction
+
+  function real charge_out();
+    charge_out = c_out * vo + c_mid_out * (vm + vo);
+  endfunction
 
   function real largest_change();
     largest_change = 0.0;
@@ -206,14 +222,17 @@ module grunion_rx_model #(
         "dac_bit4":   begin dac_bit4 = value;   seen[32] = 1; end
         "dac_bit5":   begin dac_bit5 = value;   seen[33] = 1; end
         "cmp_offset": begin cmp_offset = value; seen[34] = 1; end
+        "c_in_mid":   begin c_in_mid = value;   seen[35] = 1; end
+        "c_mid_out":  begin c_mid_out = value;  seen[36] = 1; end
         default: $fatal(1, "grunion_rx_model: %0s line %0d has an unknown key", path, line_number);
       endcase
     end
     $fclose(fd);
     for (k = 0; k < KEYS; k++)
       if (!seen[k]) $fatal(1, "grunion_rx_model: %0s lacks %0s", path, key_name(k));
-    if (rf <= 0 || r_zero <= 0 || c_in <= 0 || c_mid <= 0 || c_out <= 0 || c_comp <= 0)
-      $fatal(1, "grunion_rx_model: %0s has a resistance or capacitance that is not positive", path);
+    if (rf <= 0 || r_zero <= 0 || c_in <= 0 || c_mid <= 0 || c_out <= 0 || c_comp <= 0 ||
+        c_in_mid < 0 || c_mid_out < 0)
+      $fatal(1, "grunion_rx_model: %0s has a resistance or capacitance below zero, or a node without capacitance", path);
   endtask
 
   function string key_name(input int k);
@@ -230,6 +249,7 @@ module grunion_rx_model #(
       27: key_name = "dac_zero";  28: key_name = "dac_bit0";  29: key_name = "dac_bit1";
       30: key_name = "dac_bit2";  31: key_name = "dac_bit3";  32: key_name = "dac_bit4";
       33: key_name = "dac_bit5";  34: key_name = "cmp_offset";
+      35: key_name = "c_in_mid";  36: key_name = "c_mid_out";
       default: key_name = "?";
     endcase
   endfunction
@@ -249,7 +269,7 @@ module grunion_rx_model #(
   // Trapezoid on the whole state vector with a Newton step for the polynomials. The photodiode
   // current is read once a step, at the step's end, so a source should change it between steps.
   initial begin : integrate
-    real vi_next, vm_next, vo_next, vc_next;
+    real vi_next, vm_next, vo_next, vc_next, q_in_old, q_mid_old, q_out_old;
     real vi_old, vm_old, vo_old, vc_old, f_in_old, f_mid_old, f_out_old, f_comp_old;
     int iteration;
 
@@ -271,6 +291,7 @@ module grunion_rx_model #(
     forever begin
       node_currents();
       f_in_old = f_in;  f_mid_old = f_mid;  f_out_old = f_out;  f_comp_old = f_comp;
+      q_in_old = charge_in();  q_mid_old = charge_mid();  q_out_old = charge_out();
       #(STEP_PS);
 
       // linear prediction from the last step saves one Newton iteration in three
@@ -282,9 +303,9 @@ module grunion_rx_model #(
       for (iteration = 0; iteration < 20; iteration++) begin
         node_currents();
         newton_step(0.5, 1.0 / h,
-                    0.5 * (f_in_old + f_in) - c_in * (vi - vi_old) / h,
-                    0.5 * (f_mid_old + f_mid) - c_mid * (vm - vm_old) / h,
-                    0.5 * (f_out_old + f_out) - c_out * (vo - vo_old) / h,
+                    0.5 * (f_in_old + f_in) - (charge_in() - q_in_old) / h,
+                    0.5 * (f_mid_old + f_mid) - (charge_mid() - q_mid_old) / h,
+                    0.5 * (f_out_old + f_out) - (charge_out() - q_out_old) / h,
                     0.5 * (f_comp_old + f_comp) - c_comp * (vc - vc_old) / h);
         if (largest_change() < 1e-9) break;
       end

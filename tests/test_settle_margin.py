@@ -9,8 +9,8 @@ RELEASE = 500e-9
 ENABLE = 1.2e-6
 
 
-def run(path, release=RELEASE):
-    return run_tool("settle_margin.py", path, "--release", release)
+def run(path):
+    return run_tool("settle_margin.py", path)
 
 
 def figures(result):
@@ -25,15 +25,17 @@ def fails(result):
 
 
 def write_wave(path, cm_tau=50e-9, cm_step=1.3, diff_tau=20e-9, diff_step=10e-3,
-               enable_at=ENABLE, supply=1.8):
-    # Both outputs settle exponentially from reset release; the enable steps up at enable_at
+               enable_at=ENABLE, supply=1.8, release=RELEASE):
+    # Both outputs settle exponentially from RELEASE; the enable steps up at enable_at and
+    # reset ramps up over 1 ns to its end at release, crossing 0.8 V a little before it
     time = np.arange(0.0, 1.4e-6, 0.5e-9)
     after = np.clip(time - RELEASE, 0.0, None)
     common = 1.3 - cm_step * np.exp(-after / cm_tau)
     differential = -0.5e-3 + diff_step * np.exp(-after / diff_tau)
     enable = np.where(time >= enable_at, supply, 0.0)
-    np.savetxt(path, np.column_stack([time, common, differential, enable]), fmt="% .10e",
-               header="time cm vdiff v(cmp_en)", comments=" ")
+    reset = np.clip((time - release + 1e-9) / 1e-9, 0.0, 1.0) * supply
+    np.savetxt(path, np.column_stack([time, common, differential, enable, reset]), fmt="% .10e",
+               header="time cm vdiff v(cmp_en) v(rst_n)", comments=" ")
     return path
 
 
@@ -82,7 +84,23 @@ def test_no_enable_fails(tmp_path):
 
 
 def test_enable_before_release_fails(tmp_path):
-    assert fails(run(write_wave(tmp_path / "w.txt"), release=1.3e-6))
+    assert fails(run(write_wave(tmp_path / "w.txt", release=1.3e-6)))
+
+
+def test_release_read_from_reset(tmp_path):
+    # a release 100 ns later leaves the same settling after it and 100 ns less margin
+    _, early = figures(run(write_wave(tmp_path / "a.txt")))
+    path = write_wave(tmp_path / "b.txt")
+    data = np.loadtxt(path, skiprows=1)
+    data[:, 4] = np.clip((data[:, 0] - RELEASE - 100e-9 + 1e-9) / 1e-9, 0.0, 1.0) * 1.8
+    np.savetxt(path, data, fmt="% .10e", header="time cm vdiff v(cmp_en) v(rst_n)", comments=" ")
+    settle, late = figures(run(path))
+    assert late == pytest.approx(early, abs=0.5)
+    assert settle == pytest.approx(expected_ns(50e-9, 1.3, 5e-3) - 100, rel=0.02)
+
+
+def test_reset_never_released_fails(tmp_path):
+    assert fails(run(write_wave(tmp_path / "w.txt", release=2e-6)))
 
 
 def test_missing_file_fails(tmp_path):
@@ -91,11 +109,11 @@ def test_missing_file_fails(tmp_path):
 
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "w.txt"
-    path.write_text(" time cm vdiff v(cmp_en)\n 0 1.2 x 0\n 1e-9 1.2 0 0\n")
+    path.write_text(" time cm vdiff v(cmp_en) v(rst_n)\n 0 1.2 x 0 0\n 1e-9 1.2 0 0 0\n")
     assert fails(run(path))
 
 
 def test_wrong_columns_fail(tmp_path):
     path = tmp_path / "w.txt"
-    path.write_text(" time cm vdiff\n 0 1.2 0\n 1e-9 1.2 0\n")
+    path.write_text(" time cm vdiff v(cmp_en)\n 0 1.2 0 0\n 1e-9 1.2 0 0\n")
     assert fails(run(path))
