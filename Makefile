@@ -45,6 +45,12 @@ layout-png: layout
 chain: all
 	$(SIGNOFF) sim signoff/grunion.toml chain --corner $(CORNER)
 
+# SAR LOGIC THROUGH THE STOCK FLOW
+# A phony target of its own, because the folder flow/ has the same name
+.PHONY: flow
+flow:
+	bash flow/sar_cal.sh
+
 # TESTS AND SIGN-OFF
 test: unit pending signoff
 

@@ -1,0 +1,37 @@
+current_design sar_cal
+
+# CLOCK
+set clk_period 20
+create_clock -name clk -period $clk_period [get_ports clk]
+
+# CONTEXT
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
+set_load 0.01 [all_outputs]
+
+# COMPARATOR DECISION
+# cmp is launched by the rising edge, when the comparator evaluates, and sampled
+# on the falling edge. 4 ns covers the decision and the SR latch at the slow corner.
+set_input_delay -max 4 -clock clk [get_ports cmp]
+set_input_delay -min 0 -clock clk [get_ports cmp]
+
+# TRIM AND ENABLE
+# trim and cmp_en leave on the falling edge and must settle before the next
+# rising edge. The DAC and TIA keep 6 ns of the low half-period, about nine
+# time constants at the slow corner.
+set_output_delay -max 6 -clock clk [all_outputs]
+set_output_delay -min 0 -clock clk [all_outputs]
+
+# RESET
+# rst_n is asynchronous. Its release reaches the state flops while run is still
+# low, so they hold their reset value, and only the two-flop synchroniser sees it.
+set_max_delay $clk_period -ignore_clock_latency -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Sourced again after the clock tree, the SDC would leave the clock ideal
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}

@@ -1,0 +1,90 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+FLOW_DIR=$ROOT/flow
+if [ -n "${SIGNOFF_DIR:-}" ]; then
+  WORK=$SIGNOFF_DIR/flow
+else
+  WORK=$ROOT/build/flow
+fi
+
+fail() {
+  echo "sar_cal.sh: $1" >&2
+  if [ -n "${2:-}" ] && [ -f "$2" ]; then
+    tail -n 30 "$2" >&2
+  fi
+  exit 1
+}
+
+for variable in FLOW_HOME PDK_ROOT; do
+  [ -n "${!variable:-}" ] || fail "$variable is not set"
+done
+for tool in make openroad yosys iverilog vvp python3; do
+  command -v "$tool" > /dev/null || fail "$tool not found"
+done
+
+# WORK FOLDER
+# Yosys, KLayout and the report's image step write under HOME, TMPDIR and the
+# runtime folder, so all three are kept inside the run.
+rm -rf "$WORK"
+mkdir -p "$WORK/home" "$WORK/tmp" "$WORK/runtime"
+chmod 700 "$WORK/runtime"
+export HOME=$WORK/home
+export TMPDIR=$WORK/tmp
+export XDG_RUNTIME_DIR=$WORK/runtime
+
+ORFS_WORK=$WORK/orfs
+RESULTS=$ORFS_WORK/results/sky130hd/sar_cal/base
+LOGS=$ORFS_WORK/logs/sky130hd/sar_cal/base
+LIBRARY=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+RC_RULES=$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A
+
+# STOCK FLOW
+# One thread: the default thread count made global placement take a minute a step
+# on a loaded machine.
+(cd "$WORK" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$FLOW_DIR/config.mk" \
+  WORK_HOME="$ORFS_WORK" NUM_CORES=1) > "$WORK/flow.log" 2>&1 \
+  || fail "stock flow failed, see $WORK/flow.log" "$WORK/flow.log"
+for file in 6_final.odb 6_final.sdc 6_final.v; do
+  [ -s "$RESULTS/$file" ] || fail "flow left no $file"
+done
+
+NETLIST=$WORK/sar_cal_final.v
+cp "$RESULTS/6_final.v" "$NETLIST"
+echo "netlist: $NETLIST"
+
+# TIMING AT EACH CORNER
+declare -A LIBERTY=([slow]=sky130_fd_sc_hd__ss_100C_1v60 [fast]=sky130_fd_sc_hd__ff_n40C_1v95)
+declare -A RC=([slow]=max [fast]=min)
+for corner in slow fast; do
+  CORNER=$corner LIBERTY=$LIBRARY/${LIBERTY[$corner]}.lib ODB=$RESULTS/6_final.odb \
+    SDC=$RESULTS/6_final.sdc RC_RULES=$RC_RULES.${RC[$corner]}.calibre \
+    SPEF=$WORK/sar_cal_$corner.spef SLACK_FILE=$WORK/slack_$corner.txt \
+    openroad -no_init -no_splash -threads 1 -exit "$FLOW_DIR/corner_timing.tcl" > "$WORK/timing_$corner.log" 2>&1 \
+    || fail "timing at $corner failed" "$WORK/timing_$corner.log"
+done
+
+# ANTENNAS ON THE FINAL DATABASE
+ODB=$RESULTS/6_final.odb ANTENNA_FILE=$WORK/antenna.txt \
+  openroad -no_init -no_splash -threads 1 -exit "$FLOW_DIR/antenna_check.tcl" > "$WORK/antenna.log" 2>&1 \
+  || fail "antenna check failed" "$WORK/antenna.log"
+
+# GATE-LEVEL SEARCH
+MODELS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -o "$WORK/sar_cal_gate_tb.vvp" \
+  "$FLOW_DIR/sar_cal_gate_tb.sv" "$NETLIST" "$MODELS/primitives.v" "$MODELS/sky130_fd_sc_hd.v" \
+  > "$WORK/gate_build.log" 2>&1 || fail "gate-level build failed" "$WORK/gate_build.log"
+vvp -n "$WORK/sar_cal_gate_tb.vvp" > "$WORK/gate.log" 2>&1 \
+  || fail "gate-level simulation failed" "$WORK/gate.log"
+GATE_LINE=$(grep -E '^gate_failures = [0-9]+$' "$WORK/gate.log" || true)
+[ "$(printf '%s' "$GATE_LINE" | grep -c .)" = 1 ] \
+  || fail "gate-level simulation printed no single gate_failures line" "$WORK/gate.log"
+
+# FIGURES
+FIGURES=$(python3 "$FLOW_DIR/flow_figures.py" \
+  --route-metrics "$LOGS/5_2_route.json" --final-metrics "$LOGS/6_report.json" \
+  --antenna "$WORK/antenna.txt" --antenna-log "$WORK/antenna.log" \
+  "$WORK/slack_slow.txt" "$WORK/slack_fast.txt") || fail "figures could not be read"
+echo "$FIGURES"
+echo "$GATE_LINE"
