@@ -10,7 +10,7 @@ set_load 0.01 [all_outputs]
 
 # COMPARATOR DECISION
 # cmp is launched by the rising edge, when the comparator evaluates, and sampled
-# on the falling edge. 4 ns covers the decision and the SR latch at the slow corner.
+# on the falling edge. The comparator and its SR latch are given 4 ns.
 set_input_delay -max 4 -clock clk [get_ports cmp]
 set_input_delay -min 0 -clock clk [get_ports cmp]
 
@@ -22,8 +22,9 @@ set_output_delay -max 6 -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]
 
 # RESET
-# rst_n is asynchronous. Its release reaches the state flops while run is still
-# low, so they hold their reset value, and only the two-flop synchroniser sees it.
+# rst_n is asynchronous. The state flops hold their reset value while run is low,
+# so a late release there changes nothing, and the two-flop synchroniser takes the
+# release itself. The path keeps a bound of one period.
 set_max_delay $clk_period -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 

@@ -41,8 +41,8 @@ LIBRARY=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 RC_RULES=$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A
 
 # STOCK FLOW
-# One thread: the default thread count made global placement take a minute a step
-# on a loaded machine.
+# The flow runs on one thread, because global placement with the default thread
+# count stalls on a loaded machine.
 (cd "$WORK" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$FLOW_DIR/config.mk" \
   WORK_HOME="$ORFS_WORK" NUM_CORES=1) > "$WORK/flow.log" 2>&1 \
   || fail "stock flow failed, see $WORK/flow.log" "$WORK/flow.log"
