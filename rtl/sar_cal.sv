@@ -19,8 +19,9 @@ module sar_cal #(
   logic [5:0]            trial;  // one-hot bit under decision
 
   // RESET RELEASE
-  // Reset asserts at once but is released through two falling-edge flops, so
-  // no state flop sees rst_n rise close to its own clock edge.
+  // Reset asserts at once, and its release reaches the search through two falling-edge
+  // flops. Until then run is low and every state flop takes its reset value again, so a
+  // release close to a clock edge cannot disturb the state.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
