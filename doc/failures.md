@@ -116,3 +116,19 @@ Broken at the reference device's gate, it crossed unity near the pole that 1/gm 
 gate, and had 18 to 27 degrees of margin over 12 corners and crossings. A 0.8 pF MIM at the high-impedance node
 between the reference device and the follower makes the dominant pole, which gives 73 to 79 degrees. The loop
 now comes out to the ports vx and vxg, so that the loop bench measures it as the own row pm_bias.
+
+## Model node responses 0.31 dB off with node capacitances alone
+The first model bench gave each node one capacitance to ground, fitted from the current that the model's
+conductances leave over at that node in the extracted lane's AC run. At ss_hot the model's vi/vo came out
+0.31 dB below the lane's at 100 MHz, over the 0.3 dB that the model must meet before its HD3 is compared.
+The leftover at the stage 1 output looked like 494 fF below 20 MHz and 188 fF from 0.3 to 1 GHz, which is
+what a capacitor to the opposite output does: its current grows with the stage 2 gain and falls with it.
+The model now carries the two pair gate-drain bridges (c_in_mid, c_mid_out) beside the node capacitances,
+and all five are fitted together to the lane's vi, vm and vo from 20 MHz to 1 GHz. The worst ratio error at
+the four corners is now 0.23 dB (vm/vo at 300 MHz, ss_cold).
+
+## Model too slow in Icarus
+The first model solved its 4 x 4 Newton step with arrays and general elimination and took 10 s for 200 ns at
+a 10 ps step. Icarus spends its time on array indexing, so the step now eliminates the input node and the
+Cc state by hand, leaving a 2 x 2 system in scalar variables, and predicts each step linearly from the last
+two. The same run takes 2.3 s with the same figures.
