@@ -70,3 +70,8 @@ crossings: all
 	@mkdir -p build
 	$(PYTHON) tools/crossings.py signoff/crossed.toml > build/crossings.toml
 	$(SIGNOFF) run build/crossings.toml
+
+# DATASHEET FROM THE LAST SIGN-OFF RUN OF EACH CONFIGURATION
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) tools/datasheet.py

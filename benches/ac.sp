@@ -32,5 +32,6 @@ meas ac f3db_hz when zt_db = edge_db fall=1
 let zt_10meg_dbohm = zt_10meg
 let bw_mhz = f3db_hz / 1e6
 print zt_10meg_dbohm bw_mhz
+wrdata ac_zt.txt zt_db
 .endc
 .end

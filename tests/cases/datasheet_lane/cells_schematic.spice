@@ -1,0 +1,4 @@
+* The cells of bench BENCH
+* strongarm
+.subckt strongarm a b
+.ends

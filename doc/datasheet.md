@@ -1,0 +1,169 @@
+# Grunion-RX datasheet
+
+Grunion-RX is the analog front end of one lane of an optical-link receiver in SKY130 (sky130A). A fully
+differential closed-loop transimpedance amplifier of two resistively loaded stages turns the photodiode
+current into a differential voltage. After reset, a one-shot calibration measures the output offset with a
+StrongARM comparator and cancels it with a 6-bit current-steering trim DAC at the inputs. The search runs in
+sar_cal, a small SystemVerilog block that is synthesised with the chip's logic. Every analog device is a
+1.8 V device of the kit.
+
+## Block diagram
+
+```
+                  +-------------- Rf, res_high_po, crossed ---------------+
+                  |                                                       |
+ photodiode       |   +----------+  mid  +---------------+  out           |
+ inp, inn ->------+-->| stage 1  |------>| stage 2       |----+-----------+--> outp, outn
+                  |   | CMFB1    |       | CMFB2, Cc, Rz |    |
+                  |   +----------+       +---------------+    +--> strongarm --> cmp ---+
+                  |                                              clk, cmp_en            |
+                  +<-- trim_dac <-- trim5..trim0 <-- sar_cal <--------------------------+
+                                                     clk, rst_n, done
+ beta_bias: Vgs/R current for the tails and the DAC, common-mode references
+```
+
+The core (both stages, both CMFB amplifiers, Rf, Cc and Rz) is drawn in Magic and every lane figure below
+simulates its extracted netlist. The bias, the trim DAC and the comparator are simulated from their
+schematics.
+
+![tia_core layout](tia_core_layout.png)
+
+## Ports
+
+### Lane, grunion_rx
+
+| port | direction | meaning |
+|---|---|---|
+| inp, inn | in | photodiode current, driven into one input and out of the other; the input common mode is set by the amplifier |
+| outp, outn | out | differential output voltage, common mode held by CMFB2 |
+| clk | in | calibration clock, 1.8 V CMOS; the comparator evaluates while it is high |
+| cmp_en | in, from sar_cal | comparator clock enable; low holds the comparator and its latch in reset |
+| trim5 .. trim0 | in, from sar_cal | trim code, trim5 the MSB; a larger code pulls the output negative |
+| cmp | out, to sar_cal | latched decision, 1 when outp is above outn, 0 while cmp_en is low |
+| vdd, vss | supply | one supply for the whole lane |
+
+### Calibration logic, sar_cal
+
+| port | direction | meaning |
+|---|---|---|
+| clk | in | the same clock as the lane; every state flop changes on its falling edge |
+| rst_n | in | asynchronous reset, low active; its release is synchronised by two falling-edge flops |
+| cmp | in | the comparator's decision, sampled on the falling edge while cmp_en is high |
+| trim[5:0] | out | trim code, 32 (100000) in reset, held after done |
+| cmp_en | out | high during the six decisions only |
+| done | out | calibration finished; stays high until the next reset |
+
+| parameter | default | meaning |
+|---|---|---|
+| WAIT_CYCLES | 32 | falling clock edges counted after the reset synchroniser before the first decision |
+
+## Operating conditions
+
+The supply is 1.62 to 1.98 V and the temperature -40 to 85 C. The photodiode is modelled in every testbench
+as a current source with 200 fF on each input, and the clock is fed through 50 Ohm with 100 ps edges. The
+specification's four corners are:
+
+| corner | process | vdd, V | temp, C | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | nominal |
+| ss_hot | ss | 1.62 | 85 | high |
+| ss_cold | ss | 1.62 | -40 | high |
+| ff_cold | ff | 1.98 | -40 | low |
+
+The locked corners put the passive corner with the transistor corner. Real parts can cross them, so we run
+the project's own configuration, signoff/crossed.toml, at these crossings too, with the levels, ac, loop, hd3
+and startup testbenches:
+
+| crossing | process | vdd, V | temp, C | resistors and capacitors |
+|---|---|---|---|---|
+| ss_hot_rlow | ss | 1.62 | 85 | low |
+| ss_cold_rlow | ss | 1.62 | -40 | low |
+| sf_cold_rlow | sf | 1.62 | -40 | low |
+| ff_hot_rhigh | ff | 1.62 | 85 | high |
+| tt_cold_rlow | tt | 1.98 | -40 | low |
+| sf_hot_rhigh | sf | 1.62 | 85 | high |
+| fs_hot_rlow | fs | 1.62 | 85 | low |
+
+`make crossings` sweeps every crossing of the five process corners, the three passive corners, both supply
+ends and both temperature ends (60 in all) outside CI.
+
+## Calibration
+
+The calibration runs once after each reset and needs the clock running:
+
+1. rst_n low holds sar_cal in reset with trim at 32 and cmp_en low.
+2. After rst_n rises, two falling clock edges release the reset synchroniser.
+3. sar_cal then counts WAIT_CYCLES falling edges, so that the bias, the DAC reference and both common-mode
+   loops have settled before the first decision.
+4. cmp_en rises on a falling edge. The comparator decides on each high clock phase, and on the next falling
+   edge sar_cal keeps or clears the bit under trial (kept when cmp is 1) and sets the next lower bit.
+5. After six decisions cmp_en falls, done rises and the code is held until the next reset.
+
+Trim and cmp_en change only on the falling edge, while the comparator is in reset, so the DAC and the amplifier
+settle through the low half period before each decision. With the 20 ns clock the sequence takes 40 clock
+periods, and done rises about 800 ns after rst_n.
+
+The chain testbench ramps the supply from 0 to vdd in 500 ns, releases rst_n at the end of the ramp and starts
+the clock there. The pattern starts at 1.6 us, after done. The cal_wait row gives the margin between the end
+of the settling and the rise of cmp_en.
+
+## Rules of use
+
+- The photodiode current must be zero until done rises. The search trims whatever differential current is
+  at the inputs, so a signal during the search is cancelled as offset.
+- rst_n must be released only once the supply is valid. The settling wait counts from the release.
+- The clock must run from the release of rst_n until done. The comparator's clock stops once done is high, but
+  the comparator stays on the outputs as a load.
+- A new calibration needs a new reset pulse. The code is held, and not tracked, over temperature and supply.
+
+## Results
+
+Every figure in the tables comes from one sign-off run of each configuration and is filled in by
+tools/datasheet.py (`make datasheet`). Each row gives its limit, the figure at each corner with the worst in
+bold, and the source of the figure:
+
+- extracted layout: the drawn core from its Magic extraction (capacitance only, each device's fingers joined
+  back into one instance), with the bias, the DAC and the comparator as schematics;
+- schematic: a testbench that holds no drawn block, such as the comparator's own;
+- model: the real-number model, alone or against the transistors;
+- routed layout: sar_cal after the stock OpenROAD flow.
+
+Rows marked own are the project's, beside the specification's. Stretch rows are printed and gate nothing.
+Mismatch rows run fixed seeds at each corner and give the worst seed, or the statistic that the row names.
+The noise row is an estimate from .noise with the comparator's clock stopped, because ngspice has no periodic
+noise analysis. A row not met or pending is printed with its status and the figure that the run gave.
+
+<!-- BEGIN RESULTS: generated by tools/datasheet.py -->
+Not generated yet. This part is filled in by `make datasheet` after a whole sign-off run of every
+configuration in signoff/.
+<!-- END RESULTS -->
+
+## Real-number model
+
+model/grunion_rx_model.sv models the whole front end for the chip's simulations in differential quantities.
+Each stage carries its own input-related and output-related odd polynomials, and each sits at the node whose
+response shapes it, so the harmonics are filtered as in the transistors. The linear network (node
+capacitances, Cc with Rz, Rf and the photodiode) is integrated at a fixed time step. The trim DAC adds one
+current per bit and the comparator decides on the rising clock edge at its own trip offset.
+
+| port | type | meaning |
+|---|---|---|
+| iin | real, A | photodiode current into inp and out of inn |
+| clk | logic | calibration clock |
+| cmp_en | logic | comparator enable |
+| trim[5:0] | logic | trim code |
+| vout | real, V | outp less outn |
+| cmp | logic | comparator decision, 0 while cmp_en is low |
+
+The coefficients are read at time zero from a text file of key and value lines, named by the plusarg
+`+coefficients=PATH`. The keys and their units are listed in the model file. The model testbench extracts a
+file at each corner from block simulations of the same corner, and compares the model's HD3 at 100 MHz with
+the transistors'. The SAR testbench runs sar_cal around the model.
+
+## Logic flow
+
+flow/ takes sar_cal through the kit's stock OpenROAD flow on sky130hd with one short script, and times the
+routed block at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate. Note that the kit's
+fast Liberty stops at 1.95 V while the supply reaches 1.98 V. The fast corner is therefore timed 30 mV below
+the top of the supply, where cells are slightly slower, and the hold slack in the results is the only margin
+held against that difference. No timing at 1.98 V was run.
