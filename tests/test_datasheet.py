@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import datasheet  # noqa: E402
 import prbs7  # noqa: E402
-from datasheet_tables import (SheetError, build_table, eye_opening, fold_eye, load_config,  # noqa: E402
+from datasheet_tables import (SheetError, build_table, corner_figures, eye_opening, fold_eye, load_config,  # noqa: E402
                               load_report, load_values, pick_worst, tied_worst)
 
 CASE = ROOT / "tests" / "cases" / "datasheet_lane"
@@ -103,15 +103,16 @@ def test_known_table(lane):
 
     gain = rows["gain"]
     assert (gain["label"], gain["limit"], gain["unit"]) == ("gain", ">= 60", "dB")
-    assert gain["cells"] == {"tt": "62", "slow": "61.50", "fast": "63"}
+    assert gain["cells"] == {"tt": "62.00", "slow": "61.50", "fast": "63.00"}
     assert (gain["worst"], gain["source"], gain["status"]) == ("slow", "extracted layout", "met")
 
     assert rows["noise"]["worst"] == "slow" and rows["noise"]["limit"] == "<= 100"
     assert rows["noise"]["cells"]["slow"] == "55.25"
 
     offset = rows["offset"]
-    assert offset["label"] == "offset, worst of 2 samples"
+    assert offset["label"] == "offset, greatest of 2 samples"
     assert offset["figures"] == {"tt": 5, "slow": 7, "fast": 4}
+    assert offset["cells"] == {"tt": "5", "slow": "7", "fast": "4"}
     assert offset["worst"] == "slow"
 
     comparator = rows["comparator"]
@@ -125,7 +126,7 @@ def test_known_table(lane):
     model = rows["model_hd3"]
     assert model["status"] == "pending" and model["worst"] is None
     assert model["source"] == "model"
-    assert "not built: the model bench" in model["detail"]
+    assert model["detail"] == "there is no [[bench]] named model yet. Pending: not built: the model bench"
     assert model["cells"] == {corner: "no figure" for corner in CORNERS}
 
     window = rows["window"]
@@ -139,6 +140,7 @@ def test_known_table(lane):
     stretch = rows["noise_stretch"]
     assert stretch["label"] == "noise_stretch (stretch)"
     assert stretch["status"] == "stretch, missed" and stretch["worst"] == "slow"
+    assert stretch["detail"].startswith("55.25 nA (at most 45) at slow")
 
     untrimmed = rows["untrimmed"]
     assert untrimmed["label"] == "untrimmed, greatest of 2 samples (stretch)"
@@ -154,7 +156,7 @@ def test_markdown_marks_worst(lane):
     table, _ = build_table(config, load_report(run), load_values(run), run)
     text = datasheet.markdown_table(config, table)
     line = next(line for line in text.splitlines() if line.startswith("| gain |"))
-    assert line == "| gain | >= 60 | dB | 62 | **61.50** | 63 | extracted layout | met |"
+    assert line == "| gain | >= 60 | dB | 62.00 | **61.50** | 63.00 | extracted layout | met |"
 
 
 @pytest.mark.parametrize("row, first, second, before, after", [
@@ -173,6 +175,18 @@ def test_worst_sample_in_both_orders(lane):
     # The corner's figure is its worst sample, whichever seed it came from
     swap_corners(lane, "offset", "sample 1", "sample 2")
     assert table_of(lane)[0]["offset"]["figures"] == {"tt": 5, "slow": 7, "fast": 4}
+
+
+@pytest.mark.parametrize("bounds, how, figures", [
+    ({"min": 1}, "least of 2 samples", {"tt": 20, "slow": 30}),
+    ({"max": 8}, "greatest of 2 samples", {"tt": 25, "slow": 31}),
+    ({"min": 0, "max": 28}, "worst of 2 samples", {"tt": 25, "slow": 31}),
+])
+def test_samples_at_each_corner(bounds, how, figures):
+    samples = [("tt", 1, 25.0), ("tt", 2, 20.0), ("slow", 1, 30.0), ("slow", 2, 31.0)]
+    values = [{"row": "code", "corner": c, "sample": n, "statistic": None, "value": v}
+              for c, n, v in samples]
+    assert corner_figures(dict(bounds, name="code"), values, ["tt", "slow"]) == (figures, how)
 
 
 # MISSING OR GARBLED RUNS
@@ -331,3 +345,58 @@ def test_eye_of_short_wave():
     keep = time < prbs7.PATTERN_START + 100e-9
     with pytest.raises(ValueError, match="bit window"):
         fold_eye(time[keep], output[keep])
+
+
+# MODEL FIGURES
+class Lane:
+    def __init__(self, folder, benches):
+        self.folder = folder
+        self.path = "lane.toml"
+        self.config = {"corners": CORNERS, "benches": benches, "rows": []}
+
+
+MODEL_LOG = """model tt: coefficients written
+hd3_dbc = -56.25
+hd5_dbc = -71.5
+transistor_hd3_dbc = -57.0
+transistor_hd5_dbc = -69.75
+hd3_error_db = 0.75
+"""
+
+
+def test_model_figures_read(tmp_path):
+    (tmp_path / "run.log").write_text(MODEL_LOG)
+    assert datasheet.model_figures(tmp_path) == {
+        "hd3_dbc": -56.25, "hd5_dbc": -71.5, "transistor_hd3_dbc": -57.0, "transistor_hd5_dbc": -69.75}
+
+
+@pytest.mark.parametrize("log", [MODEL_LOG.replace("transistor_hd5_dbc = -69.75\n", ""),
+                                 MODEL_LOG.replace("-71.5", "-71.5x"),
+                                 MODEL_LOG + "hd3_dbc = -50\n"])
+def test_model_figures_missing_or_garbled(tmp_path, log):
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(SheetError):
+        datasheet.model_figures(tmp_path)
+
+
+def test_model_plot_skipped_without_bench(tmp_path):
+    source, reason = datasheet.plot_model(Lane(tmp_path, {}), "0000000", tmp_path / "m.png")
+    assert source is None and "no model bench" in reason
+    assert not (tmp_path / "m.png").exists()
+
+
+def test_model_plot_fails_without_its_run(tmp_path):
+    lane = Lane(tmp_path, {"model": {"name": "model", "command": "make model"}})
+    with pytest.raises(SheetError, match="no log of the model bench"):
+        datasheet.plot_model(lane, "0000000", tmp_path / "m.png")
+
+
+def test_model_plot_drawn(tmp_path):
+    lane = Lane(tmp_path, {"model": {"name": "model", "command": "make model"}})
+    lane.config["rows"] = [{"name": "hd3", "max": -40}, {"name": "hd5_model", "max": -55}]
+    for corner in CORNERS:
+        (tmp_path / "spec" / "model" / corner).mkdir(parents=True)
+        (tmp_path / "spec" / "model" / corner / "run.log").write_text(MODEL_LOG)
+    source, reason = datasheet.plot_model(lane, "0000000", tmp_path / "m.png")
+    assert (source, reason) == ("model against transistors", None)
+    assert 0 < (tmp_path / "m.png").stat().st_size < datasheet.LARGEST_PNG

@@ -1,4 +1,5 @@
 import argparse
+import io
 import re
 import subprocess
 import sys
@@ -10,6 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 from matplotlib.collections import LineCollection  # noqa: E402
+from PIL import Image  # noqa: E402
 
 import bit_errors  # noqa: E402
 import loop_margin  # noqa: E402
@@ -48,10 +50,10 @@ class Run:
 
     def verdict(self):
         text = f"SIGNOFF {self.report['verdict']}"
-        checks = self.report["checks"]
+        checks = [f"{name} {check.get('status', '?')}" for name, check in self.report["checks"].items()
+                  if check.get("status") != "n/a"]
         if checks:
-            text += ". Checks: " + ", ".join(f"{name} {check.get('status', '?')}"
-                                             for name, check in checks.items())
+            text += ". Checks: " + ", ".join(checks)
         if self.report.get("not_run"):
             text += ". Not run: " + ", ".join(self.report["not_run"])
         return text + "."
@@ -97,8 +99,13 @@ def new_figure(rows=1, columns=1, **options):
 
 
 def save(figure, path):
-    figure.savefig(path, dpi=100, metadata={"Software": None})
+    # Antialiased lines give the PNG thousands of colours; a 128-colour palette keeps it
+    # under 100 kB with no visible loss.
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100, metadata={"Software": None})
     plt.close(figure)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=128).save(path, optimize=True)
     size = path.stat().st_size
     if size > LARGEST_PNG:
         print(f"datasheet: {path} is {size // 1000} kB")
@@ -136,8 +143,10 @@ def plot_transimpedance(lane, commit, path):
             label += (f": {format_value(zt['figures'][corner])} dBohm, "
                       f"{format_value(bw['figures'][corner])} MHz")
         axes.semilogx(frequency, level, label=label)
-    axes.axhline(row_limit(lane, "transimpedance"), color="grey", linestyle="--", linewidth=0.8)
-    axes.axvline(row_limit(lane, "bandwidth") * 1e6, color="grey", linestyle=":", linewidth=0.8)
+    axes.axhline(row_limit(lane, "transimpedance"), color="grey", linestyle="--", linewidth=0.8,
+                 label=f"transimpedance limit, {format_value(row_limit(lane, 'transimpedance'))} dBohm")
+    axes.axvline(row_limit(lane, "bandwidth") * 1e6, color="grey", linestyle=":", linewidth=0.8,
+                 label=f"bandwidth limit, {format_value(row_limit(lane, 'bandwidth'))} MHz")
     top = max(axes.get_ylim()[1], row_limit(lane, "transimpedance") + 4)
     axes.set_ylim(top - 30, top)
     axes.set_xlabel("frequency, Hz")
@@ -208,11 +217,11 @@ def plot_eye(lane, commit, path):
             raise SheetError(f"{wave}: {error}") from error
         scale = prbs7.BIT_TIME * 1e9
         lines = [np.column_stack([x * scale, y * 1e3]) for x, y in traces]
-        axes.add_collection(LineCollection(lines, linewidths=0.5, alpha=0.35))
+        axes.add_collection(LineCollection(lines, linewidths=0.6, colors="C0"))
         axes.autoscale()
         opening = eye_opening(samples)
-        axes.set_title(f"{corner}: open {format_value(opening * 1e3)} mV, "
-                       f"{format_value(delay * 1e9)} ns late", fontsize=9)
+        axes.set_title(f"{corner}: open {opening * 1e3:.0f} mV, sampled {delay * 1e9:.2f} ns late",
+                       fontsize=9)
         axes.axvline(0, color="grey", linewidth=0.6, linestyle=":")
         axes.grid(True, linewidth=0.3)
     for axes in grid[-1]:
@@ -262,23 +271,25 @@ def plot_model(lane, commit, path):
     for name, (label, marker, face, edge) in styles.items():
         axes.plot(position, [figures[c][name] for c in corners], linestyle="none", marker=marker,
                   markersize=8, markerfacecolor=face, markeredgecolor=edge, label=label)
-    axes.axhline(row_limit(lane, "hd3"), color="C0", linestyle="--", linewidth=0.8)
-    axes.axhline(row_limit(lane, "hd5_model"), color="C1", linestyle="--", linewidth=0.8)
+    axes.axhline(row_limit(lane, "hd3"), color="C0", linestyle="--", linewidth=0.8,
+                 label="HD3 limit, transistors")
+    axes.axhline(row_limit(lane, "hd5_model"), color="C1", linestyle="--", linewidth=0.8,
+                 label="HD5 stretch limit, model")
     axes.set_xticks(position, corners)
     axes.set_xlim(-0.5, len(corners) - 0.5)
     axes.set_ylabel("dBc at 100 MHz, 40 uA peak")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
-    axes.set_title(heading("Harmonics, model against transistors", "model and extracted layout",
+    axes.set_title(heading("HD3 and HD5 at 100 MHz", "model against transistors",
                            lane, commit), fontsize=10)
     figure.tight_layout()
     save(figure, path)
-    return "model and extracted layout", None
+    return "model against transistors", None
 
 
 # TEXT
 def problems(run):
-    lines = [f"- {row['name']}: {row['status']}. {row['detail']}" for row in run.table
+    lines = [f"- {row['name']} ({row['status']}): {row['detail']}" for row in run.table
              if row["detail"]]
     lines += [f"- {line}" for line in run.others]
     return lines
@@ -298,7 +309,7 @@ def config_section(run, title):
 def generated_by(runs, commit):
     names = ", ".join(run.path for run in runs)
     return (f"Generated by tools/datasheet.py from the sign-off runs of {names} at commit "
-            f"{commit}. Bold marks the worst corner of each row. Edit the generator, not this text.")
+            f"{commit}. Bold marks the worst corner of each row where the corners differ. Edit the generator, not this text.")
 
 
 def datasheet_body(runs, commit, plots):

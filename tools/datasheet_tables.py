@@ -176,8 +176,11 @@ def limit_text(row):
     return ", ".join(parts) if parts else "reported"
 
 
-def format_value(value):
-    if value == round(value) and abs(value) < 1e6:
+def format_value(value, whole=None):
+    # Four significant figures, or a whole number where every figure of the row is one
+    if whole is None:
+        whole = value == round(value)
+    if whole and abs(value) < 1e6:
         return str(int(round(value)))
     digits = max(0, min(4, 3 - math.floor(math.log10(abs(value)))))
     return f"{value:.{digits}f}"
@@ -203,7 +206,10 @@ def corner_figures(row, values, corners):
                 figures[corner] = samples[pick_worst(samples, minimum, maximum)]
         counts = {sum(1 for v in mine if v["corner"] == c) for c in figures}
         count = "/".join(str(n) for n in sorted(counts))
-        how = f"{'worst' if minimum is not None or maximum is not None else 'greatest'} of {count} samples"
+        if minimum is not None and maximum is not None:
+            how = f"worst of {count} samples"
+        else:
+            how = f"{'least' if minimum is not None else 'greatest'} of {count} samples"
     else:
         for v in mine:
             if v["corner"] in figures:
@@ -231,14 +237,15 @@ def row_status(row, items, stretch):
             raise SheetError(f"report.json says nothing of stretch row {row['name']}")
         status, note = stretch[row["name"]]
         word = {"met": "met", "missed": "missed", "measured": "reported"}.get(status, status)
-        return f"stretch, {word}", (note if word not in ("met", "reported") else None)
+        detail = note.split(": ", 1)[1] if ": " in note else note
+        return f"stretch, {word}", (detail if word not in ("met", "reported") else None)
     item = items.get(row["name"])
     if item is None:
         raise SheetError(f"report.json has no item for row {row['name']}")
     if item.get("status") == "pass":
         return "met", None
     if "pending" in item:
-        return "pending", f"{item.get('text', '')} (pending: {item['pending']})"
+        return "pending", f"{item.get('text', '')}. Pending: {item['pending']}"
     if item.get("status") == "fail":
         return "not met", item.get("text", "")
     return str(item.get("status")), item.get("text", "")
@@ -261,12 +268,13 @@ def build_table(config, report, values, run):
         corners = row.get("corners", config["corners"])
         figures, how = corner_figures(row, values, config["corners"])
         status, detail = row_status(row, items, stretch)
+        whole = all(value == round(value) for value in figures.values())
         cells = {}
         for corner in config["corners"]:
             if corner not in corners:
                 cells[corner] = NOT_REQUIRED
             elif corner in figures:
-                cells[corner] = format_value(figures[corner])
+                cells[corner] = format_value(figures[corner], whole)
             else:
                 cells[corner] = "no figure"
         worst = pick_worst(figures, row.get("min"), row.get("max"))

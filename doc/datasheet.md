@@ -122,11 +122,15 @@ Every figure in the tables comes from one sign-off run of each configuration and
 tools/datasheet.py (`make datasheet`). Each row gives its limit, the figure at each corner with the worst in
 bold, and the source of the figure:
 
-- extracted layout: the drawn core from its Magic extraction (capacitance only, each device's fingers joined
-  back into one instance), with the bias, the DAC and the comparator as schematics;
-- schematic: a testbench that holds no drawn block, such as the comparator's own;
-- model: the real-number model, alone or against the transistors;
-- routed layout: sar_cal after the stock OpenROAD flow.
+| source | what was simulated |
+|---|---|
+| extracted layout | the drawn core from its Magic extraction (capacitance only), with the bias, the DAC and the comparator as schematics |
+| schematic | a testbench that holds no drawn block, such as the comparator's own |
+| model | the real-number model, alone or against the transistors |
+| routed layout | sar_cal after the stock OpenROAD flow |
+
+The lane and the crossings take the extraction with each device's fingers joined back into one instance, as
+in the schematic. The core's own configuration simulates Magic's extraction as written.
 
 Rows marked own are the project's, beside the specification's. Stretch rows are printed and gate nothing.
 Mismatch rows run fixed seeds at each corner and give the worst seed, or the statistic that the row names.
