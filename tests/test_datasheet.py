@@ -347,6 +347,29 @@ def test_eye_of_short_wave():
         fold_eye(time[keep], output[keep])
 
 
+# TRANSIMPEDANCE CURVE
+def test_curve_read(tmp_path):
+    path = tmp_path / "ac_zt.txt"
+    path.write_text(" 1.0e+06  7.0e+01 \n 2.0e+06  6.9e+01 \n 4.0e+06  6.5e+01 \n")
+    frequency, level = datasheet.read_curve(path)
+    assert list(frequency) == [1e6, 2e6, 4e6] and list(level) == [70, 69, 65]
+
+
+@pytest.mark.parametrize("text", ["", "frequency zt_db\n1e6 70\n2e6 69\n4e6 68\n",
+                                  "1e6 70 0\n2e6 69 0\n4e6 68 0\n", "1e6 70\n4e6 69\n2e6 68\n",
+                                  "1e6 70\n2e6 nan\n4e6 68\n"])
+def test_curve_garbled(tmp_path, text):
+    path = tmp_path / "ac_zt.txt"
+    path.write_text(text)
+    with pytest.raises(SheetError):
+        datasheet.read_curve(path)
+
+
+def test_curve_missing(tmp_path):
+    with pytest.raises(SheetError):
+        datasheet.read_curve(tmp_path / "ac_zt.txt")
+
+
 # MODEL FIGURES
 class Lane:
     def __init__(self, folder, benches):

@@ -57,6 +57,8 @@ def load_config(path, root):
     for table, locked in parts:
         corners += [corner["name"] for corner in table.get("corner", [])]
         for spec in table.get("spec", []):
+            if not isinstance(spec.get("name"), str) or "." not in str(spec.get("figure", "")):
+                raise SheetError(f"{path}: a row without a name or a BENCH.NAME figure")
             rows.append(dict(spec, locked=locked))
         for bench in table.get("bench", []):
             benches[bench["name"]] = bench
