@@ -4,8 +4,7 @@ Grunion-RX is the analog front end of one lane of an optical-link receiver in SK
 differential closed-loop transimpedance amplifier of two resistively loaded stages turns the photodiode
 current into a differential voltage. After reset, a one-shot calibration measures the output offset with a
 StrongARM comparator and cancels it with a 6-bit current-steering trim DAC at the inputs. The search runs in
-sar_cal, a small SystemVerilog block that is synthesised with the chip's logic. Every analog device is a
-1.8 V device of the kit.
+sar_cal, a small SystemVerilog block. Every analog device is a 1.8 V device of the kit.
 
 ## Block diagram
 
@@ -22,8 +21,8 @@ sar_cal, a small SystemVerilog block that is synthesised with the chip's logic. 
  beta_bias: Vgs/R current for the tails and the DAC, common-mode references
 ```
 
-The core (both stages, both CMFB amplifiers, Rf, Cc and Rz) is drawn in Magic and every lane figure below
-simulates its extracted netlist. The bias, the trim DAC and the comparator are simulated from their
+The core (both stages, both CMFB amplifiers, Rf, Cc and Rz) is drawn in Magic, and every testbench that holds
+it simulates its extracted netlist. The bias, the trim DAC and the comparator are simulated from their
 schematics.
 
 ![tia_core layout](tia_core_layout.png)
@@ -34,11 +33,11 @@ schematics.
 
 | port | direction | meaning |
 |---|---|---|
-| inp, inn | in | photodiode current, driven into one input and out of the other; the input common mode is set by the amplifier |
+| inp, inn | in | photodiode current, into one input and out of the other. The amplifier sets the input common mode. |
 | outp, outn | out | differential output voltage, common mode held by CMFB2 |
-| clk | in | calibration clock, 1.8 V CMOS; the comparator evaluates while it is high |
-| cmp_en | in, from sar_cal | comparator clock enable; low holds the comparator and its latch in reset |
-| trim5 .. trim0 | in, from sar_cal | trim code, trim5 the MSB; a larger code pulls the output negative |
+| clk | in | calibration clock, 1.8 V CMOS. The comparator evaluates while it is high. |
+| cmp_en | in, from sar_cal | comparator clock enable. Low holds the comparator and its latch in reset. |
+| trim5 .. trim0 | in, from sar_cal | trim code with trim5 as its MSB. A larger code pulls the output negative. |
 | cmp | out, to sar_cal | latched decision, 1 when outp is above outn, 0 while cmp_en is low |
 | vdd, vss | supply | one supply for the whole lane |
 
@@ -47,11 +46,11 @@ schematics.
 | port | direction | meaning |
 |---|---|---|
 | clk | in | the same clock as the lane; every state flop changes on its falling edge |
-| rst_n | in | asynchronous reset, low active; its release is synchronised by two falling-edge flops |
+| rst_n | in | asynchronous reset, active low. Its release passes two falling-edge flops. |
 | cmp | in | the comparator's decision, sampled on the falling edge while cmp_en is high |
 | trim[5:0] | out | trim code, 32 (100000) in reset, held after done |
 | cmp_en | out | high during the six decisions only |
-| done | out | calibration finished; stays high until the next reset |
+| done | out | calibration finished, high until the next reset |
 
 | parameter | default | meaning |
 |---|---|---|
@@ -114,7 +113,8 @@ of the settling and the rise of cmp_en.
 - rst_n must be released only once the supply is valid. The settling wait counts from the release.
 - The clock must run from the release of rst_n until done. The comparator's clock stops once done is high, but
   the comparator stays on the outputs as a load.
-- A new calibration needs a new reset pulse. The code is held, and not tracked, over temperature and supply.
+- A new calibration needs a new reset pulse. The code is held as found and does not follow later changes of
+  temperature or supply.
 
 ## Results
 
