@@ -172,7 +172,8 @@ module grunion_rx_model #(
     real value;
     bit seen[0:KEYS-1];
     for (k = 0; k < KEYS; k++) seen[k] = 0;
-    if (!$value$plusargs("coefficients=%s", path)) path = "coefficients.txt";
+    if (!$value$plusargs("coefficients=%s", path))
+      $fatal(1, "grunion_rx_model: no coefficient file, give +coefficients=PATH");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "grunion_rx_model: cannot open coefficient file %0s", path);
     line_number = 0;

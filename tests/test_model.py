@@ -193,6 +193,11 @@ def test_model_distorts_at_full_drive(model_image):
     assert -80 < run["hd3_dbc"] < -30
 
 
+def test_model_needs_its_coefficient_file(model_image):
+    run = subprocess.run(["vvp", "-n", str(model_image)], capture_output=True, text=True, timeout=60)
+    assert run.returncode != 0 and "zt_ohm" not in run.stdout
+
+
 @pytest.mark.parametrize("change", ["missing", "garbled", "unknown", "dropped"])
 def test_model_refuses_a_bad_coefficient_file(model_image, tmp_path, change):
     text = NOMINAL.read_text()
