@@ -1,0 +1,174 @@
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import lane_blocks  # noqa: E402
+
+MODEL = ROOT / "model" / "grunion_rx_model.sv"
+NOMINAL = ROOT / "tests" / "cases" / "model_nominal.coef"
+SAR = ROOT / "rtl" / "sar_cal.sv"
+BENCH = ROOT / "rtl" / "sar_cal_tb.sv"
+RESET_BENCH = ROOT / "rtl" / "sar_cal_reset_tb.sv"
+MEASURED = lane_blocks.DAC_KEYS + ["cmp_offset"]
+TIMEOUT = 600  # s, one Icarus compile or run
+
+# The model's 10 ps step costs minutes over the bench's 48 calibrations. Each decision
+# comes 10 ns after its code, and the loop settles in a few ns, so 100 ps is enough here.
+STEP_PS = 100
+
+COUNT = r"^{key} = (-?\d+)\s*$"
+TROUBLE = re.compile(r"^\s*(fatal|error)", re.I | re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+# COEFFICIENT FILES
+def read_coefficients(path):
+    """'key value' lines, '#' comments, each key once."""
+    values = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: {error}") from None
+    for number, line in enumerate(lines, 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise BenchError(f"{path}:{number}: garbled line: {line.strip()}")
+        key, text = words
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"{path}:{number}: {key} is not a number: {text}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{path}:{number}: {key} is not finite")
+        if key in values:
+            raise BenchError(f"{path}:{number}: {key} appears twice")
+        values[key] = value
+    if not values:
+        raise BenchError(f"{path}: no coefficients")
+    return values
+
+
+def merge_coefficients(amplifier, measured):
+    # The block benches replace whatever the amplifier file holds for the DAC and comparator
+    missing = [key for key in MEASURED if key not in measured]
+    if missing:
+        raise BenchError(f"not measured: {', '.join(missing)}")
+    merged = {key: value for key, value in amplifier.items() if key not in MEASURED}
+    merged.update({key: measured[key] for key in MEASURED})
+    return merged
+
+
+def write_coefficients(path, values):
+    lines = [f"{key} {value:.12e}" for key, value in values.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# DAC LINEARITY
+def code_currents(steps):
+    """Differential DAC current of every code, by superposition of the bit steps."""
+    return [steps["dac_zero"] + sum(steps[f"dac_bit{bit}"] for bit in range(lane_blocks.BITS)
+                                    if code >> bit & 1)
+            for code in range(1 << lane_blocks.BITS)]
+
+
+def worst_dnl(steps):
+    """The code step furthest from the mean step, in mean steps less one, with its sign."""
+    currents = code_currents(steps)
+    mean = (currents[-1] - currents[0]) / (len(currents) - 1)
+    if mean == 0:
+        raise BenchError("DAC has no span")
+    errors = [(after - before) / mean - 1 for before, after in zip(currents, currents[1:])]
+    return max(errors, key=abs)
+
+
+# ICARUS
+def read_count(name, text, key):
+    found = re.findall(COUNT.format(key=key), text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{name}: {key} printed {len(found)} times")
+    return int(found[0])
+
+
+def run_icarus(run_dir, name, sources, plusargs=(), parameters=()):
+    run_dir = Path(run_dir)
+    image = run_dir / f"{name}.vvp"
+    compile_line = ["iverilog", "-g2012", "-o", str(image), "-s", name]
+    compile_line += [f"-P{name}.{key}={value}" for key, value in parameters]
+    compile_line += [str(source) for source in sources]
+    log = []
+    for line in (compile_line, ["vvp", "-n", str(image), *plusargs]):
+        try:
+            result = subprocess.run(line, cwd=run_dir, capture_output=True, text=True,
+                                    timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: {line[0]} ran past {TIMEOUT} s") from None
+        except OSError as error:
+            raise BenchError(f"{name}: {error}") from None
+        log.append(result.stdout + result.stderr)
+        (run_dir / f"{name}.log").write_text("".join(log))
+        if result.returncode != 0:
+            raise BenchError(f"{name}: {line[0]} exit code {result.returncode}, see {name}.log")
+    text = log[-1]
+    if TROUBLE.search(text):
+        raise BenchError(f"{name}: Icarus reported an error, see {name}.log")
+    return text
+
+
+def run_sar(run_dir, coefficients):
+    for source in (BENCH, SAR, MODEL):
+        if not source.is_file():
+            raise BenchError(f"missing {source.relative_to(ROOT)}")
+    text = run_icarus(run_dir, "sar_cal_tb", [BENCH, SAR, MODEL],
+                      plusargs=[f"+coefficients={coefficients}"],
+                      parameters=[("STEP_PS", STEP_PS)])
+    if read_count("sar_cal_tb", text, "cases") < 1:
+        raise BenchError("sar_cal_tb: no case ran")
+    return read_count("sar_cal_tb", text, "failures")
+
+
+def run_reset(run_dir):
+    text = run_icarus(run_dir, "sar_cal_reset_tb", [RESET_BENCH, SAR])
+    if read_count("sar_cal_reset_tb", text, "samples") < 1:
+        raise BenchError("sar_cal_reset_tb: no sample taken")
+    return read_count("sar_cal_reset_tb", text, "reset_unknowns")
+
+
+# BENCH
+def main():
+    try:
+        run_dir, header, netlist = lane_blocks.signoff_paths()
+        measured = lane_blocks.measure(run_dir, header, netlist)
+        amplifier = read_coefficients(NOMINAL)
+        print(f"sar_bench: amplifier coefficients from {NOMINAL.relative_to(ROOT)}", file=sys.stderr)
+        coefficients = run_dir / "coefficients.txt"
+        write_coefficients(coefficients, merge_coefficients(amplifier, measured))
+        failures = run_sar(run_dir, coefficients)
+        unknowns = run_reset(run_dir)
+        dnl = worst_dnl(measured)
+    except (lane_blocks.MeasurementError, BenchError) as error:
+        print(f"sar_bench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"failures = {failures}")
+    print(f"reset_unknowns = {unknowns}")
+    for key in lane_blocks.DAC_KEYS:
+        print(f"{key}_ua = {measured[key] * 1e6:.5f}")
+    print(f"dac_dnl_lsb = {dnl:.4f}")
+    print(f"cmp_offset_mv = {measured['cmp_offset'] * 1e3:.4f}")
+    print(f"input_cm_v = {measured['input_cm']:.4f}")
+    print(f"output_cm_v = {measured['output_cm']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
