@@ -17,8 +17,9 @@ RESET_BENCH = ROOT / "rtl" / "sar_cal_reset_tb.sv"
 MEASURED = lane_blocks.DAC_KEYS + ["cmp_offset"]
 TIMEOUT = 600  # s, one Icarus compile or run
 
-# The model's 10 ps step costs minutes over the bench's 48 calibrations. Each decision
-# comes 10 ns after its code, and the loop settles in a few ns, so 100 ps is enough here.
+# The 48 calibrations took 70 s in Icarus at a 50 ps step and 39 s at 100 ps, and the model's
+# own 10 ps would take minutes. Each decision comes 10 ns after its code and the loop settles
+# in a few ns; runs at 50 ps and 1 ns ended on the same codes as at 100 ps.
 STEP_PS = 100
 
 COUNT = r"^{key} = (-?\d+)\s*$"
