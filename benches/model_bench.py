@@ -11,17 +11,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import lane_blocks  # noqa: E402
 import tia_fit  # noqa: E402
 
-KEYS = ["rf", "c_in", "c_mid", "c_out", "c_in_mid", "c_mid_out", "c_comp", "r_zero",
-        "s1_gm1", "s1_gm3", "s1_gm5", "s1_gm7", "s1_gm9", "s1_g1", "s1_g3", "s1_g5", "s1_g7", "s1_g9",
-        "s2_gm1", "s2_gm3", "s2_gm5", "s2_gm7", "s2_gm9", "s2_g1", "s2_g3", "s2_g5", "s2_g7", "s2_g9",
-        "vos", "dac_zero", "dac_bit0", "dac_bit1", "dac_bit2", "dac_bit3", "dac_bit4", "dac_bit5",
-        "cmp_offset"]
 MODEL_SOURCES = ["model/grunion_rx_model.sv", "model/harmonic_meter.sv", "model/grunion_rx_hd_tb.sv"]
-
-# Fit spans: three times each stage input's peak in the transistors' 100 MHz run, and never more
-# than 150 mV at stage 2, whose pair leaves square law beyond that.
-SPAN_FACTOR = 3.0
-STAGE2_SPAN = 0.15
 
 SMALL_SIGNAL = 4e-6     # A peak, a tenth of the linearity drive
 CHECK_FREQUENCIES = [100e6, 300e6]
@@ -123,36 +113,12 @@ def main():
 
     try:
         # TRANSISTORS
-        # The extracted core is flat, so the DC coefficients come from sweeps of the stage
-        # schematics at the extracted lane's bias, and the poles and the reference harmonics
-        # from the extracted lane itself.
-        op, response = tia_fit.lane_ac(folder, header, netlist)
-        reference, swing = tia_fit.lane_harmonics(folder, header, netlist)
-        sweeps, passives = tia_fit.stage_sweeps(folder, header, op)
-        blocks = lane_blocks.measure(folder, header, netlist)
-
-        # FIT
-        spans = {1: SPAN_FACTOR * swing["vi"], 2: min(SPAN_FACTOR * swing["vm"], STAGE2_SPAN)}
-        values = dict(passives)
-        for stage in (1, 2):
-            irn, orn = tia_fit.stage_coefficients(sweeps[stage], spans[stage])
-            for order, gm, g in zip(tia_fit.ORDERS, irn, orn):
-                values[f"s{stage}_gm{order}"] = gm
-                values[f"s{stage}_g{order}"] = g
-        capacitances = tia_fit.node_capacitances(response, values)
-        fit_rms = capacitances.pop("fit_rms")
-        values.update(capacitances)
-        for key in ["dac_zero", *[f"dac_bit{bit}" for bit in range(6)], "cmp_offset"]:
-            values[key] = blocks[key]
-
-        # The lane's output at the reset code, less what the DAC's imbalance explains, is the
-        # untrimmed offset referred to the stage 1 input.
-        per_current, per_offset = tia_fit.dc_transfer(values)
-        lane_offset = op["outp"] - op["outn"]
-        values["vos"] = (lane_offset - per_current * (values["dac_zero"] + values["dac_bit5"])) / per_offset
+        extraction = tia_fit.extract(folder, header, netlist)
+        values, response = extraction["values"], extraction["response"]
+        reference, spans = extraction["reference"], extraction["spans"]
 
         coefficients = folder / "coefficients.txt"
-        tia_fit.write_coefficients(coefficients, values, KEYS,
+        tia_fit.write_coefficients(coefficients, values,
                                    f"grunion_rx_model coefficients at {os.environ.get('SIGNOFF_CORNER', '?')}, "
                                    "written by benches/model_bench.py")
 
@@ -182,7 +148,7 @@ def main():
     print(f"span_stage1_mv = {spans[1] * 1e3:.2f}")
     print(f"span_stage2_mv = {spans[2] * 1e3:.2f}")
     print(f"vos_mv = {values['vos'] * 1e3:.4f}")
-    print(f"pole_fit_rms = {fit_rms:.4f}")
+    print(f"pole_fit_rms = {extraction['fit_rms']:.4f}")
     print(f"ratio_error_db = {worst(ratio_errors):.3f}")
     print(f"zt_dbohm = {zt_model_db:.3f}")
     print(f"transistor_zt_dbohm = {zt_lane:.3f}")

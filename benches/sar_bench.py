@@ -1,4 +1,6 @@
+import argparse
 import math
+import os
 import re
 import subprocess
 import sys
@@ -8,14 +10,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import lane_blocks  # noqa: E402
+import tia_fit  # noqa: E402
 
 MODEL = ROOT / "model" / "grunion_rx_model.sv"
-NOMINAL = ROOT / "tests" / "cases" / "model_nominal.coef"
 SAR = ROOT / "rtl" / "sar_cal.sv"
 BENCH = ROOT / "rtl" / "sar_cal_tb.sv"
 RESET_BENCH = ROOT / "rtl" / "sar_cal_reset_tb.sv"
-MEASURED = lane_blocks.DAC_KEYS + ["cmp_offset"]
 TIMEOUT = 600  # s, one Icarus compile or run
+
+# the kit's cell models, for the routed netlist
+CELL_MODELS = ["primitives.v", "sky130_fd_sc_hd.v"]
+GATE_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#0.1"]
 
 # The 48 calibrations took 70 s in Icarus at a 50 ps step and 39 s at 100 ps, and the model's
 # own 10 ps would take minutes. Each decision comes 10 ns after its code and the loop settles
@@ -59,21 +64,6 @@ def read_coefficients(path):
     return values
 
 
-def merge_coefficients(amplifier, measured):
-    # The block benches replace whatever the amplifier file holds for the DAC and comparator
-    missing = [key for key in MEASURED if key not in measured]
-    if missing:
-        raise BenchError(f"not measured: {', '.join(missing)}")
-    merged = {key: value for key, value in amplifier.items() if key not in MEASURED}
-    merged.update({key: measured[key] for key in MEASURED})
-    return merged
-
-
-def write_coefficients(path, values):
-    lines = [f"{key} {value:.12e}" for key, value in values.items()]
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
 # DAC LINEARITY
 def code_currents(steps):
     """Differential DAC current of every code, by superposition of the bit steps."""
@@ -100,10 +90,10 @@ def read_count(name, text, key):
     return int(found[0])
 
 
-def run_icarus(run_dir, name, sources, plusargs=(), parameters=()):
+def run_icarus(run_dir, name, sources, plusargs=(), parameters=(), flags=()):
     run_dir = Path(run_dir)
     image = run_dir / f"{name}.vvp"
-    compile_line = ["iverilog", "-g2012", "-o", str(image), "-s", name]
+    compile_line = ["iverilog", "-g2012", *flags, "-o", str(image), "-s", name]
     compile_line += [f"-P{name}.{key}={value}" for key, value in parameters]
     compile_line += [str(source) for source in sources]
     log = []
@@ -125,16 +115,17 @@ def run_icarus(run_dir, name, sources, plusargs=(), parameters=()):
     return text
 
 
-def run_sar(run_dir, coefficients):
-    for source in (BENCH, SAR, MODEL):
-        if not source.is_file():
-            raise BenchError(f"missing {source.relative_to(ROOT)}")
-    text = run_icarus(run_dir, "sar_cal_tb", [BENCH, SAR, MODEL],
+def run_sar(run_dir, coefficients, logic=(SAR,), flags=()):
+    for source in (BENCH, MODEL, *logic):
+        if not Path(source).is_file():
+            raise BenchError(f"missing {source}")
+    text = run_icarus(run_dir, "sar_cal_tb", [BENCH, *logic, MODEL],
                       plusargs=[f"+coefficients={coefficients}"],
-                      parameters=[("STEP_PS", STEP_PS)])
-    if read_count("sar_cal_tb", text, "cases") < 1:
+                      parameters=[("STEP_PS", STEP_PS)], flags=flags)
+    cases = read_count("sar_cal_tb", text, "cases")
+    if cases < 1:
         raise BenchError("sar_cal_tb: no case ran")
-    return read_count("sar_cal_tb", text, "failures")
+    return cases, read_count("sar_cal_tb", text, "failures")
 
 
 def run_reset(run_dir):
@@ -145,18 +136,18 @@ def run_reset(run_dir):
 
 
 # BENCH
-def main():
+def transistor_bench():
     try:
         run_dir, header, netlist = lane_blocks.signoff_paths()
-        measured = lane_blocks.measure(run_dir, header, netlist)
-        amplifier = read_coefficients(NOMINAL)
-        print(f"sar_bench: amplifier coefficients from {NOMINAL.relative_to(ROOT)}", file=sys.stderr)
+        extraction = tia_fit.extract(run_dir, header, netlist)
+        measured = extraction["blocks"]
         coefficients = run_dir / "coefficients.txt"
-        write_coefficients(coefficients, merge_coefficients(amplifier, measured))
-        failures = run_sar(run_dir, coefficients)
+        tia_fit.write_coefficients(coefficients, extraction["values"],
+                                   "grunion_rx_model coefficients at tt, written by benches/sar_bench.py")
+        _, failures = run_sar(run_dir, coefficients)
         unknowns = run_reset(run_dir)
         dnl = worst_dnl(measured)
-    except (lane_blocks.MeasurementError, BenchError) as error:
+    except (tia_fit.SimulationError, lane_blocks.MeasurementError, BenchError, ValueError) as error:
         print(f"sar_bench: {error}", file=sys.stderr)
         return 1
 
@@ -171,5 +162,34 @@ def main():
     return 0
 
 
+def gate_bench(netlist, coefficients, run_dir):
+    # The same cases around the routed netlist, simulated with the kit's cell models
+    try:
+        values = read_coefficients(coefficients)
+        missing = [key for key in tia_fit.KEYS if key not in values]
+        if missing:
+            raise BenchError(f"{coefficients}: no {', '.join(missing)}")
+        models = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+        logic = [Path(netlist).resolve(), *[models / name for name in CELL_MODELS]]
+        cases, failures = run_sar(run_dir, Path(coefficients).resolve(), logic, GATE_DEFINES)
+    except BenchError as error:
+        print(f"sar_bench: {error}", file=sys.stderr)
+        return 1
+    print(f"gate_cases = {cases}")
+    print(f"gate_failures = {failures}")
+    return 0
+
+
+def main(argv):
+    if len(argv) == 1:
+        return transistor_bench()
+    parser = argparse.ArgumentParser(prog="sar_bench.py")
+    parser.add_argument("--netlist", required=True, help="routed sar_cal netlist")
+    parser.add_argument("--coefficients", required=True, help="model coefficient file")
+    parser.add_argument("--folder", required=True, help="run folder")
+    arguments = parser.parse_args(argv[1:])
+    return gate_bench(arguments.netlist, arguments.coefficients, Path(arguments.folder))
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

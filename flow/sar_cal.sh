@@ -71,15 +71,14 @@ ODB=$RESULTS/6_final.odb ANTENNA_FILE=$WORK/antenna.txt \
   || fail "antenna check failed" "$WORK/antenna.log"
 
 # GATE-LEVEL SEARCH
-MODELS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -o "$WORK/sar_cal_gate_tb.vvp" \
-  "$FLOW_DIR/sar_cal_gate_tb.sv" "$NETLIST" "$MODELS/primitives.v" "$MODELS/sky130_fd_sc_hd.v" \
-  > "$WORK/gate_build.log" 2>&1 || fail "gate-level build failed" "$WORK/gate_build.log"
-vvp -n "$WORK/sar_cal_gate_tb.vvp" > "$WORK/gate.log" 2>&1 \
-  || fail "gate-level simulation failed" "$WORK/gate.log"
+# The SAR bench's cases around the model, with the routed netlist in place of the RTL and
+# the model's coefficients from its bench at tt.
+python3 "$ROOT/benches/sar_bench.py" --netlist "$NETLIST" \
+  --coefficients "$ROOT/tests/cases/model_tt.coef" --folder "$WORK" > "$WORK/gate.log" 2>&1 \
+  || fail "gate-level SAR bench failed" "$WORK/gate.log"
 GATE_LINE=$(grep -E '^gate_failures = [0-9]+$' "$WORK/gate.log" || true)
 [ "$(printf '%s' "$GATE_LINE" | grep -c .)" = 1 ] \
-  || fail "gate-level simulation printed no single gate_failures line" "$WORK/gate.log"
+  || fail "gate-level SAR bench printed no single gate_failures line" "$WORK/gate.log"
 
 # FIGURES
 FIGURES=$(python3 "$FLOW_DIR/flow_figures.py" \

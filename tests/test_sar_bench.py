@@ -10,7 +10,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import sar_bench  # noqa: E402
+import tia_fit  # noqa: E402
 from sar_bench import BenchError  # noqa: E402
+
+NOMINAL = ROOT / "tests" / "cases" / "model_nominal.coef"
 
 LOGIC_FAULT = ROOT / "tests" / "faults" / "sar_five_decisions.patch"
 FAST_STEP_PS = 1000  # the model's results at 1 ns match those at 100 ps for these cases
@@ -55,27 +58,9 @@ def test_missing_coefficients_fail(tmp_path):
         sar_bench.read_coefficients(tmp_path / "absent.coef")
 
 
-def test_measured_values_replace_the_file(tmp_path):
-    amplifier = {"rf": 1750.0, "dac_bit0": -0.2e-6, "cmp_offset": 0.0}
-    merged = sar_bench.merge_coefficients(amplifier, measured_values())
-    assert merged["rf"] == 1750.0
-    assert merged["dac_bit0"] == pytest.approx(-0.6e-6)
-    assert merged["cmp_offset"] == 1e-4
-    path = tmp_path / "c.txt"
-    sar_bench.write_coefficients(path, merged)
-    assert sar_bench.read_coefficients(path) == merged
-
-
-def test_unmeasured_value_fails():
-    measured = measured_values()
-    del measured["dac_bit3"]
-    with pytest.raises(BenchError):
-        sar_bench.merge_coefficients({"rf": 1750.0}, measured)
-
-
 def test_nominal_file_has_the_amplifier():
-    amplifier = sar_bench.read_coefficients(sar_bench.NOMINAL)
-    assert {"rf", "c_in", "s1_gm1", "s2_gm1", "vos"} <= set(amplifier)
+    amplifier = sar_bench.read_coefficients(NOMINAL)
+    assert set(tia_fit.KEYS) == set(amplifier)
 
 
 # DAC LINEARITY
@@ -138,8 +123,8 @@ def test_garbled_count_fails(text):
 # BENCHES IN ICARUS
 def coefficient_file(folder):
     path = folder / "coefficients.txt"
-    amplifier = sar_bench.read_coefficients(sar_bench.NOMINAL)
-    sar_bench.write_coefficients(path, sar_bench.merge_coefficients(amplifier, measured_values()))
+    values = {**sar_bench.read_coefficients(NOMINAL), **measured_values()}
+    tia_fit.write_coefficients(path, values, "nominal amplifier, binary DAC of 0.3 uA units")
     return path
 
 
@@ -148,6 +133,15 @@ def run_sar(folder, coefficients, sar=sar_bench.SAR):
                                 plusargs=[f"+coefficients={coefficients}"],
                                 parameters=[("STEP_PS", FAST_STEP_PS)])
     return sar_bench.read_count("tb", text, "cases"), sar_bench.read_count("tb", text, "failures")
+
+
+def test_gate_mode_refuses_a_short_coefficient_file(tmp_path):
+    path = tmp_path / "short.coef"
+    path.write_text("rf 1750\n")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "sar_bench.py"), "--netlist",
+                             str(sar_bench.SAR), "--coefficients", str(path), "--folder", str(tmp_path)],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0 and "gate_failures" not in result.stdout
 
 
 def faulted_sar(folder):

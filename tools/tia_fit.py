@@ -4,12 +4,25 @@ from pathlib import Path
 
 import numpy as np
 
+import lane_blocks
 from harmonics import distortion
 from wavefile import read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 ORDERS = [1, 3, 5, 7, 9]
 NGSPICE_SECONDS = 1500
+
+# the model's coefficient file, in its order
+KEYS = ["rf", "c_in", "c_mid", "c_out", "c_in_mid", "c_mid_out", "c_comp", "r_zero",
+        "s1_gm1", "s1_gm3", "s1_gm5", "s1_gm7", "s1_gm9", "s1_g1", "s1_g3", "s1_g5", "s1_g7", "s1_g9",
+        "s2_gm1", "s2_gm3", "s2_gm5", "s2_gm7", "s2_gm9", "s2_g1", "s2_g3", "s2_g5", "s2_g7", "s2_g9",
+        "vos", "dac_zero", "dac_bit0", "dac_bit1", "dac_bit2", "dac_bit3", "dac_bit4", "dac_bit5",
+        "cmp_offset"]
+
+# Fit spans: three times each stage input's peak in the transistors' 100 MHz run, and never more
+# than 150 mV at stage 2, whose pair leaves square law beyond that.
+SPAN_FACTOR = 3.0
+STAGE2_SPAN = 0.15
 
 
 class SimulationError(RuntimeError):
@@ -313,7 +326,44 @@ def dc_transfer(c):
     return per_current, per_offset
 
 
-def write_coefficients(path, values, keys, note):
+# WHOLE EXTRACTION
+def extract(folder, header, netlist):
+    """Every coefficient of the model at the corner of the sign-off header, with what was
+    simulated on the way: the lane's operating point, AC node responses, its harmonics and node
+    swings at 100 MHz, the fit spans, the pole fit's residual and the block benches' values.
+
+    The extracted core is flat, so the DC coefficients come from sweeps of the stage schematics
+    at the extracted lane's bias, and the poles and the reference harmonics from the extracted
+    lane itself."""
+    op, response = lane_ac(folder, header, netlist)
+    reference, swing = lane_harmonics(folder, header, netlist)
+    sweeps, passives = stage_sweeps(folder, header, op)
+    blocks = lane_blocks.measure(folder, header, netlist)
+
+    spans = {1: SPAN_FACTOR * swing["vi"], 2: min(SPAN_FACTOR * swing["vm"], STAGE2_SPAN)}
+    values = dict(passives)
+    for stage in (1, 2):
+        irn, orn = stage_coefficients(sweeps[stage], spans[stage])
+        for order, gm, g in zip(ORDERS, irn, orn):
+            values[f"s{stage}_gm{order}"] = gm
+            values[f"s{stage}_g{order}"] = g
+    capacitances = node_capacitances(response, values)
+    fit_rms = capacitances.pop("fit_rms")
+    values.update(capacitances)
+    for key in [*lane_blocks.DAC_KEYS, "cmp_offset"]:
+        values[key] = blocks[key]
+
+    # The lane's output at the reset code, less what the DAC's imbalance explains, is the
+    # untrimmed offset referred to the stage 1 input.
+    per_current, per_offset = dc_transfer(values)
+    lane_offset = op["outp"] - op["outn"]
+    values["vos"] = (lane_offset - per_current * (values["dac_zero"] + values["dac_bit5"])) / per_offset
+
+    return {"values": values, "op": op, "response": response, "reference": reference,
+            "swing": swing, "spans": spans, "fit_rms": fit_rms, "blocks": blocks}
+
+
+def write_coefficients(path, values, note, keys=KEYS):
     lines = [f"# {line}" for line in note.splitlines()]
     for key in keys:
         lines.append(f"{key} {values[key]:.9e}")
