@@ -15,6 +15,10 @@ module sar_cal_tb;
   localparam int RESET_CODE  = 32;
   localparam real VOS_PROBE  = 10e-3;   // V, offset added to measure its gain to vout
 
+  // Outputs are read 2 ns after the edge or reset that moves them, so that a routed netlist with
+  // its cell delays is judged as the RTL is.
+  localparam int SAMPLE_PS   = 2_000;
+
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       cmp;
@@ -151,7 +155,7 @@ module sar_cal_tb;
 
   task automatic release_reset;
     repeat (2) @(negedge clk);
-    #1 expect_reset_state("in reset");
+    #(SAMPLE_PS) expect_reset_state("in reset");
     @(posedge clk);
     #3_000 rst_n = 1'b1;
   endtask
@@ -175,7 +179,7 @@ module sar_cal_tb;
     case_name = name;
     cases++;
     rst_n = 1'b0;
-    #1 expect_reset_state("reset asserted");
+    #(SAMPLE_PS) expect_reset_state("reset asserted");
     place(share);
     release_reset();
 
@@ -183,13 +187,13 @@ module sar_cal_tb;
       repeat (abort_edges) @(negedge clk);
       if (!abort_on_edge) @(posedge clk) #3_000;
       rst_n = 1'b0;
-      #1 expect_reset_state("reset asserted in the search");
+      #(SAMPLE_PS) expect_reset_state("reset asserted in the search");
       release_reset();
     end
 
     while (edges < DONE_EDGE + HOLD_EDGES) begin
       @(negedge clk);
-      #1 edges++;
+      #(SAMPLE_PS) edges++;
       if ((^{trim, cmp_en, done}) === 1'bx) bad_unknown = 1'b1;
       if (cmp_en === 1'b1 && enable_edge < 0) begin
         enable_edge = edges;
