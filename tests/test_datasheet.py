@@ -388,7 +388,7 @@ hd3_error_db = 0.75
 
 
 def test_model_figures_read(tmp_path):
-    (tmp_path / "run.log").write_text(MODEL_LOG)
+    (tmp_path / "command.log").write_text(MODEL_LOG)
     assert datasheet.model_figures(tmp_path) == {
         "hd3_dbc": -56.25, "hd5_dbc": -71.5, "transistor_hd3_dbc": -57.0, "transistor_hd5_dbc": -69.75}
 
@@ -397,7 +397,7 @@ def test_model_figures_read(tmp_path):
                                  MODEL_LOG.replace("-71.5", "-71.5x"),
                                  MODEL_LOG + "hd3_dbc = -50\n"])
 def test_model_figures_missing_or_garbled(tmp_path, log):
-    (tmp_path / "run.log").write_text(log)
+    (tmp_path / "command.log").write_text(log)
     with pytest.raises(SheetError):
         datasheet.model_figures(tmp_path)
 
@@ -419,7 +419,7 @@ def test_model_plot_drawn(tmp_path):
     lane.config["rows"] = [{"name": "hd3", "max": -40}, {"name": "hd5_model", "max": -55}]
     for corner in CORNERS:
         (tmp_path / "spec" / "model" / corner).mkdir(parents=True)
-        (tmp_path / "spec" / "model" / corner / "run.log").write_text(MODEL_LOG)
+        (tmp_path / "spec" / "model" / corner / "command.log").write_text(MODEL_LOG)
     source, reason = datasheet.plot_model(lane, "0000000", tmp_path / "m.png")
     assert (source, reason) == ("model against transistors", None)
     assert 0 < (tmp_path / "m.png").stat().st_size < datasheet.LARGEST_PNG

@@ -241,9 +241,10 @@ def plot_eye(lane, commit, path):
 
 
 def model_figures(folder):
+    # the bench's own output; the folder also holds the logs of its ngspice runs
     found = {}
-    logs = sorted(folder.glob("*.log"))
-    if not logs:
+    logs = [folder / "command.log"]
+    if not logs[0].is_file():
         raise SheetError(f"{folder}: no log of the model bench")
     for log in logs:
         with open(log) as file:
