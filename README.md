@@ -161,6 +161,64 @@ loop, hd3 and levels benches into figures, and tests/ holds their tests and the 
 bench reads each core device's saturation margin from a one-finger replica biased at that device's node
 voltages, because the extracted core's devices are renumbered.
 
+## Model
+
+model/grunion_rx_model.sv is a real-number SystemVerilog model of the whole front end for the chip's own
+simulations. It works in differential quantities on four states (the input node, the stage 1 output, the
+output and the voltage across Cc) and follows the odd-order analysis of a two-stage feedback TIA in the
+dissertation on mm-wave transceivers (chapter 4, sections 4.2.1 to 4.3.3). Each stage's input-related
+polynomial is a current into its output node and its output-related one a conductance at that node, to the
+ninth order, so each harmonic is filtered by its own node. Rf is held once, as the crossed branch between the
+output and the input. The node capacitances, the two pair gate-drain bridges, Cc and Rz make up the linear
+network, and the untrimmed offset enters at the stage 1 input ahead of the polynomials. The trim DAC adds one
+current per set bit, and the comparator decides on the rising clock edge at its own trip offset.
+
+| port | type | meaning |
+|---|---|---|
+| iin | input real, A | photodiode current into inp and out of inn |
+| clk | input logic | calibration clock |
+| cmp_en | input logic | comparator enable |
+| trim[5:0] | input logic | trim code |
+| vout | output real, V | outp less outn |
+| cmp | output logic | comparator decision, 0 while cmp_en is low |
+
+The model integrates with the trapezoidal rule on all four states at a fixed step (parameter STEP_PS, 10 ps
+by default) under `timescale 1ps/1fs`, with a Newton step for the polynomials. It reads iin once a step, at
+the step's end, so a source should change it between steps. It stops with $fatal when its coefficient file
+is missing or has a garbled, unknown or missing key. To use it in a chip simulation:
+
+```
+iverilog -g2012 model/grunion_rx_model.sv your_bench.sv
+vvp -n a.out +coefficients=spec/model/ss_hot/coefficients.txt
+```
+
+The coefficient file is written by the model bench at the corner it is run at
+(`signoff sim signoff/grunion.toml model --corner ss_hot` leaves it in spec/model/ss_hot/), and
+tests/cases/model_tt.coef is one from tt. Its keys are the reals at the top of the model. The bench sweeps
+each stage's schematic at the extracted lane's bias, once loaded and once with its outputs held, fits odd
+polynomials over three times each stage input's swing in the transistors' 100 MHz run (150 mV at most at stage
+2), fits the five capacitances to the extracted lane's AC node voltages from 20 MHz to 1 GHz, and takes the
+DAC steps and the comparator offset from their block benches. Before HD3 is compared it checks the model's
+vi/vo and vm/vo at 100 and 300 MHz against the lane's AC run (own row model_node_ratios).
+
+## Logic
+
+sar_cal (rtl/sar_cal.sv) has three checks beside the lane's own:
+
+- The SAR bench (benches/sar_bench.py, rtl/sar_cal_tb.sv) measures the DAC step of each bit and the
+  comparator's offset through the transistors at tt, extracts the model there, and runs 48 calibrations of
+  sar_cal around the model in Icarus: untrimmed offsets across the trim range and beyond it in both signs,
+  comparator offsets of both signs, DAC steps from half to one and a half times the measured ones, single
+  bits mismatched, and resets in the wait and in the middle of a search. Each must end within one code of the
+  best code, raise cmp_en on the 34th falling edge after release and done on the 40th, and hold its code.
+- The reset test (rtl/sar_cal_reset_tb.sv) resets sar_cal alone at power-up with its inputs unknown, and
+  again in the wait, in the search, on a falling edge and after done, and counts every unknown output.
+- flow/sar_cal.sh takes sar_cal through the kit's stock OpenROAD flow on sky130hd ($FLOW_HOME) with a 20 ns
+  clock and a 5% derate, times the routed block at ss_100C_1v60 and ff_n40C_1v95 from its SPEF, counts the
+  routing DRC and antenna violations, and runs the SAR bench's cases again on the routed netlist with the
+  kit's cell models and tests/cases/model_tt.coef. The kit's fast Liberty stops at 1.95 V while the supply
+  reaches 1.98 V, so the fast corner is timed 30 mV below the top of the supply. No timing at 1.98 V was run.
+
 ## Commands
 
 ```
@@ -168,19 +226,16 @@ make             # SAR logic for d_cosim, the chain pattern, the core's layout a
 make layout      # draws tia_core into build/layout (.mag and GDS)
 make layout-png  # redraws doc/tia_core_layout.png from that GDS ($PYTHON_EXE with the klayout module)
 make chain       # the whole lane at tt: calibration code, residual offset, bit errors
+make flow        # sar_cal through the stock OpenROAD flow into build/flow, with its slack and violations
 make crossings   # every crossing of process, supply, temperature and passives, outside CI
 make test        # unit tests, the pending list, then signoff run on each configuration in signoff/
+make datasheet   # after make test: the results tables of doc/datasheet.md and this file, and the plots
 ```
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, Yosys,
-Magic, netgen and KLayout, Python 3 with numpy and pytest, the sky130A kit under $PDK_ROOT, and `signoff`, the
-project's sign-off tool.
-.ci/run installs the Python packages and the Debian packages it uses and checks that the others are on the
-machine.
-
-`make test` is the test command that CI runs. It needs the project's sign-off tool, `signoff`, installed on
-the machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
-item stands in signoff/pending, which lists each row not met yet, with its reason and best figure, and each
-part of the specification not built yet.
+OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Magic, netgen and KLayout, Python 3 with numpy, pytest and
+matplotlib, the sky130A kit under $PDK_ROOT, and `signoff`, the project's sign-off tool. Only a run of
+`signoff run` whose last line is SIGNOFF PASS is signed off. .ci/run installs the Python packages and the
+Debian packages it uses and checks that the others are on the machine.
