@@ -97,8 +97,9 @@ Second review
 -------------
 
 After the first cut, its figures were measured at 20 crossings of process, supply, temperature and
-passives, and the plan for the drawn core was read again by a reviewer who had no part in it. The cases
-below are the ones that bear on the crossings, the resistor widths, the finger counts and the layout fault.
+passives, and the plan for the drawn core, the model and the logic was read again by a reviewer who had no
+part in it. The cases below are the ones that bear on the crossings, the resistor widths, the finger counts,
+the layout fault, the model and the planted faults.
 
 .. list-table::
    :header-rows: 1
@@ -145,3 +146,22 @@ below are the ones that bear on the crossings, the resistor widths, the finger c
        the lane's transimpedance row cannot run on the faulted core, and the fault sits in the core's
        configuration with LVS as its catch.
      - fault rf_unit_strapped in tia_core.toml, caught by lvs in the CI run of commit cc1886d
+   * - 15
+     - The plan put Rf both in stage 2's output-related conductance and in the model's linear network. At
+       tt the output node carries about 2.53 mS, of which Rf is 0.58 mS, so counted twice it makes stage 2's
+       gain 19% low and its share of HD3 about 1.8 dB high, over half of the 3 dB that the model must meet.
+     - serious (model_hd3)
+     - Rf is in the model once, as the crossed branch (vo + vi)/Rf. The stage 2 sweep holds the stage with
+       its CMFB sense resistors only, without Rf. Before HD3 is compared, the model's vi/vo and vm/vo at
+       100 and 300 MHz are held to the lane's AC run within 0.3 dB.
+     - rows model_hd3, model_node_ratios, model_transimpedance and model_bandwidth at the four corners,
+       bench model, CI_RUN
+   * - 16
+     - The model bench extracts every coefficient again from the netlist it is given, so a planted circuit
+       slip moves the model and the transistors together and model_hd3 stays met. hd5_model is a stretch
+       row, so no gating row of the model could catch a circuit fault.
+     - serious (planted faults)
+     - The SAR bench measures the DAC step of each bit and the comparator's offset through the transistors
+       and runs sar_cal around the model with them. Two crossed bit drivers (bits 3 and 4) make the code
+       non-monotonic, move the measured steps and fail sar_bench.
+     - fault dac_bits_crossed, caught by sar_bench, CI_RUN

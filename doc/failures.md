@@ -132,3 +132,10 @@ The first model solved its 4 x 4 Newton step with arrays and general elimination
 a 10 ps step. Icarus spends its time on array indexing, so the step now eliminates the input node and the
 Cc state by hand, leaving a 2 x 2 system in scalar variables, and predicts each step linearly from the last
 two. The same run takes 2.3 s with the same figures.
+
+## Routed sar_cal failing the SAR bench's edge checks
+The first gate-level run of the SAR bench's cases on the routed netlist counted 146 failures: every reset
+state and every rise of cmp_en and done seemed one falling edge late. The testbench read the outputs 1 ps
+after each edge, before the cell delays of the netlist (0.1 ns a cell) had passed, while the RTL moves them at
+the edge itself. It now reads them 2 ns after the edge or reset that moves them, and the routed netlist passes
+all 48 cases, as the RTL does.
