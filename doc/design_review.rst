@@ -155,7 +155,7 @@ the layout fault, the model and the planted faults.
        its CMFB sense resistors only, without Rf. Before HD3 is compared, the model's vi/vo and vm/vo at
        100 and 300 MHz are held to the lane's AC run within 0.3 dB.
      - rows model_hd3, model_node_ratios, model_transimpedance and model_bandwidth at the four corners,
-       bench model, CI_RUN
+       bench model, in the CI run named in the README
    * - 16
      - The model bench extracts every coefficient again from the netlist it is given, so a planted circuit
        slip moves the model and the transistors together and model_hd3 stays met. hd5_model is a stretch
@@ -164,4 +164,4 @@ the layout fault, the model and the planted faults.
      - The SAR bench measures the DAC step of each bit and the comparator's offset through the transistors
        and runs sar_cal around the model with them. Two crossed bit drivers (bits 3 and 4) make the code
        non-monotonic, move the measured steps and fail sar_bench.
-     - fault dac_bits_crossed, caught by sar_bench, CI_RUN
+     - fault dac_bits_crossed, caught by sar_bench, in the CI run named in the README
