@@ -139,3 +139,10 @@ state and every rise of cmp_en and done seemed one falling edge late. The testbe
 after each edge, before the cell delays of the netlist (0.1 ns a cell) had passed, while the RTL moves them at
 the edge itself. It now reads them 2 ns after the edge or reset that moves them, and the routed netlist passes
 all 48 cases, as the RTL does.
+
+## Stock flow hung in synthesis
+The first whole CI run with the flow bench stopped in synthesis: Yosys waited on the pipe from its ABC
+process, and ABC waited on the pipe from Yosys, both idle, for 13 minutes until the run was stopped. The same
+script had finished in about two minutes in four runs before and two after, on a quiet machine and with the
+same paths, so the hang depends on timing. flow/sar_cal.sh now runs synthesis on its own under a five-minute
+watchdog, which stops the whole process group and starts synthesis once more. A second hang fails the flow.
