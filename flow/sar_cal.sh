@@ -31,7 +31,13 @@ rm -rf "$WORK"
 mkdir -p "$WORK/home" "$WORK/tmp" "$WORK/runtime"
 chmod 700 "$WORK/runtime"
 export HOME=$WORK/home
-export TMPDIR=$WORK/tmp
+
+# Yosys's ABC hangs when the TMPDIR name is long, as it is under a sign-off run folder, so
+# TMPDIR is a short link in /tmp to the run's own folder.
+TMP_LINK=$(mktemp -u /tmp/sar_cal.XXXXXX)
+ln -s "$WORK/tmp" "$TMP_LINK"
+trap 'rm -f "$TMP_LINK"' EXIT
+export TMPDIR=$TMP_LINK
 export XDG_RUNTIME_DIR=$WORK/runtime
 
 ORFS_WORK=$WORK/orfs
@@ -43,22 +49,9 @@ RC_RULES=$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A
 # STOCK FLOW
 # The flow runs on one thread, because global placement with the default thread
 # count stalls on a loaded machine.
-STOCK_FLOW=(make -C "$WORK" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$FLOW_DIR/config.mk"
-  WORK_HOME="$ORFS_WORK" NUM_CORES=1)
-
-# Yosys hung once in a loaded CI run, with Yosys and its ABC process each waiting on the
-# other's pipe. Synthesis of this block takes seconds, so a synthesis still running after
-# five minutes is stopped with its whole process group and started once more. A second
-# hang fails the flow.
-for attempt in 1 2; do
-  status=0
-  timeout -k 10 300 "${STOCK_FLOW[@]}" synth > "$WORK/synth_$attempt.log" 2>&1 || status=$?
-  [ "$status" -eq 124 ] || break
-  echo "sar_cal.sh: synthesis hung, attempt $attempt of 2" >&2
-done
-[ "$status" -eq 0 ] || fail "synthesis failed, see $WORK/synth_$attempt.log" "$WORK/synth_$attempt.log"
-
-"${STOCK_FLOW[@]}" > "$WORK/flow.log" 2>&1 || fail "stock flow failed, see $WORK/flow.log" "$WORK/flow.log"
+(cd "$WORK" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$FLOW_DIR/config.mk" \
+  WORK_HOME="$ORFS_WORK" NUM_CORES=1) > "$WORK/flow.log" 2>&1 \
+  || fail "stock flow failed, see $WORK/flow.log" "$WORK/flow.log"
 for file in 6_final.odb 6_final.sdc 6_final.v; do
   [ -s "$RESULTS/$file" ] || fail "flow left no $file"
 done

@@ -142,7 +142,8 @@ all 48 cases, as the RTL does.
 
 ## Stock flow hung in synthesis
 The first whole CI run with the flow bench stopped in synthesis: Yosys waited on the pipe from its ABC
-process, and ABC waited on the pipe from Yosys, both idle, for 13 minutes until the run was stopped. The same
-script had finished in about two minutes in four runs before and two after, on a quiet machine and with the
-same paths, so the hang depends on timing. flow/sar_cal.sh now runs synthesis on its own under a five-minute
-watchdog, which stops the whole process group and starts synthesis once more. A second hang fails the flow.
+process, and ABC waited on the pipe from Yosys, both idle, until the run was stopped. It hung again under
+`signoff sim` in the clean clone, but not when the script ran from build/flow. Yosys's ABC hangs when the
+TMPDIR name is long, and under a sign-off run folder ours was about 60 characters. flow/sar_cal.sh now points
+TMPDIR at a short link in /tmp to the run's own tmp folder, so the files still stay in the run, and the same
+`signoff sim` finished in about two minutes.
