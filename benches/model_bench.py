@@ -138,7 +138,7 @@ def main():
         linearity = run_model(image, coefficients, 100e6, 40e-6)
         zt_model = run_model(slow_image, coefficients, 10e6, SMALL_SIGNAL, 2, 2)["zt_ohm"]
         bw_model = model_bandwidth(image, coefficients, zt_model, STEP_PS)
-    except (tia_fit.SimulationError, lane_blocks.MeasurementError, ModelError, ValueError, OSError) as error:
+    except (lane_blocks.MeasurementError, ModelError, ValueError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 

@@ -147,7 +147,7 @@ def transistor_bench():
         _, failures = run_sar(run_dir, coefficients)
         unknowns = run_reset(run_dir)
         dnl = worst_dnl(measured)
-    except (tia_fit.SimulationError, lane_blocks.MeasurementError, BenchError, ValueError) as error:
+    except (lane_blocks.MeasurementError, BenchError, ValueError) as error:
         print(f"sar_bench: {error}", file=sys.stderr)
         return 1
 

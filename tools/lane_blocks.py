@@ -26,7 +26,8 @@ class MeasurementError(Exception):
 
 
 def deck_text(title, header, netlist, body):
-    return "\n".join([title, f".include {header}", f".include {netlist}", body.strip(), ".end", ""])
+    includes = [f".include {header}"] + ([f".include {netlist}"] if netlist is not None else [])
+    return "\n".join([title, *includes, body.strip(), ".end", ""])
 
 
 def check_log(name, returncode, text):
@@ -58,21 +59,26 @@ def read_values(name, text, keys):
     return values
 
 
-def run_deck(run_dir, name, text, keys):
+def simulate(run_dir, name, text, timeout=TIMEOUT):
+    """Run one deck in the run folder and return its log, which must show no trouble."""
     run_dir = Path(run_dir)
     deck = run_dir / f"{name}.sp"
     deck.write_text(text)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True,
-                                text=True, timeout=TIMEOUT)
+                                text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise MeasurementError(f"{name}: ngspice ran past {TIMEOUT} s") from None
+        raise MeasurementError(f"{name}: ngspice ran past {timeout} s") from None
     except OSError as error:
         raise MeasurementError(f"{name}: {error}") from None
     log = result.stdout + result.stderr
     (run_dir / f"{name}.log").write_text(log)
     check_log(name, result.returncode, log)
-    return read_values(name, log, keys)
+    return log
+
+
+def run_deck(run_dir, name, text, keys):
+    return read_values(name, simulate(run_dir, name, text), keys)
 
 
 def top_wrappers(path=TOP):
@@ -259,9 +265,11 @@ def comparator_offset(run_dir, header, netlist, output_cm):
 
 
 # ALL BLOCKS
-def measure(run_dir, header, netlist, top=TOP):
-    """Lane levels, DAC currents and comparator offset through the transistors."""
-    levels = lane_levels(run_dir, header, netlist, top)
+def measure(run_dir, header, netlist, top=TOP, levels=None):
+    """Lane levels, DAC currents and comparator offset through the transistors. A caller that
+    has already found the lane's input and output common modes passes them as levels."""
+    if levels is None:
+        levels = lane_levels(run_dir, header, netlist, top)
     values = dict(levels)
     values.update(dac_steps(dac_currents(run_dir, header, netlist, levels["input_cm"])))
     values.update(comparator_offset(run_dir, header, netlist, levels["output_cm"]))

@@ -1,5 +1,3 @@
-import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -25,43 +23,17 @@ SPAN_FACTOR = 3.0
 STAGE2_SPAN = 0.15
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
 # DECKS
+# ngspice runs and their checks are the block benches' own; a deck here must also leave its
+# wrdata files behind.
 def run_deck(folder, name, text, outputs):
-    folder = Path(folder)
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
     for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=NGSPICE_SECONDS)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran out of time") from error
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
-        raise SimulationError(f"{name}: ngspice failed, see {name}.log")
+        (Path(folder) / output).unlink(missing_ok=True)
+    log = lane_blocks.simulate(folder, name, text, NGSPICE_SECONDS)
     for output in outputs:
-        if not (folder / output).is_file():
-            raise SimulationError(f"{name}: ngspice wrote no {output}")
+        if not (Path(folder) / output).is_file():
+            raise lane_blocks.MeasurementError(f"{name}: ngspice wrote no {output}")
     return log
-
-
-def deck_head(title, header, netlist=None):
-    lines = [title, f".include {header}"]
-    if netlist is not None:
-        lines.append(f".include {netlist}")
-    return lines
-
-
-def lane_wrappers():
-    # the cells themselves come from the sign-off netlist
-    text = (ROOT / "spice" / "grunion_rx.sp").read_text()
-    return [line for line in text.splitlines() if not line.lower().startswith(".include")]
 
 
 def instances(path, names, nodes):
@@ -75,18 +47,8 @@ def instances(path, names, nodes):
             found[words[0]] = " ".join([words[0], *renamed, *words[model_at:]])
     missing = [name for name in names if name not in found]
     if missing:
-        raise SimulationError(f"{path} has no {', '.join(missing)}")
+        raise lane_blocks.MeasurementError(f"{path} has no {', '.join(missing)}")
     return [found[name] for name in names]
-
-
-def printed(log, names):
-    values = {}
-    for name in names:
-        match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.M)
-        if not match:
-            raise SimulationError(f"ngspice printed no {name}")
-        values[name] = float(match.group(1))
-    return values
 
 
 LANE_PINS = """vdd vdd 0 {vdd}
@@ -112,19 +74,17 @@ OP_NODES = {
 
 # LANE: OPERATING POINT AND AC
 def lane_ac(folder, header, netlist):
-    lines = deck_head("* lane operating point and node responses", header, netlist)
-    lines += lane_wrappers()
-    lines += [LANE_PINS, "ipdp 0 inp dc 0 ac 1", "ipdn inn 0 dc 0 ac 1", ".control",
+    lines = [lane_blocks.top_wrappers(), LANE_PINS, "ipdp 0 inp dc 0 ac 1", "ipdn inn 0 dc 0 ac 1", ".control",
               "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
     for name, node in OP_NODES.items():
         lines += [f"let op_{name} = v({node})", f'echo "{name} = $&op_{name}"']
     lines += [f"save inp inn outp outn {MID_P} {MID_N}", "ac dec 40 1meg 3g",
               "let vi = v(inp) - v(inn)", f"let vm = v({MID_P}) - v({MID_N})",
               "let vo = v(outp) - v(outn)",
-              "wrdata lane_ac.txt real(vi) imag(vi) real(vm) imag(vm) real(vo) imag(vo)",
-              ".endc", ".end"]
-    log = run_deck(folder, "lane_ac", "\n".join(lines) + "\n", ["lane_ac.txt"])
-    op = printed(log, OP_NODES)
+              "wrdata lane_ac.txt real(vi) imag(vi) real(vm) imag(vm) real(vo) imag(vo)", ".endc"]
+    text = lane_blocks.deck_text("* lane operating point and node responses", header, netlist, "\n".join(lines))
+    log = run_deck(folder, "lane_ac", text, ["lane_ac.txt"])
+    op = lane_blocks.read_values("lane_ac", log, OP_NODES)
     _, data = read_table(Path(folder) / "lane_ac.txt", 7, "frequency")
     response = {
         "frequency": data[:, 0],
@@ -137,14 +97,13 @@ def lane_ac(folder, header, netlist):
 
 # LANE: TRANSISTOR HARMONICS
 def lane_harmonics(folder, header, netlist, f0=100e6, amplitude=40e-6):
-    lines = deck_head("* lane harmonics at 100 MHz", header, netlist)
-    lines += lane_wrappers()
-    lines += [LANE_PINS, f"ipdp 0 inp sin(0 {amplitude} {f0})", f"ipdn inn 0 sin(0 {amplitude} {f0})",
+    lines = [lane_blocks.top_wrappers(), LANE_PINS, f"ipdp 0 inp sin(0 {amplitude} {f0})", f"ipdn inn 0 sin(0 {amplitude} {f0})",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"save inp inn outp outn {MID_P} {MID_N}", "tran 10p 200n 0 10p",
               "let vi = v(inp) - v(inn)", f"let vm = v({MID_P}) - v({MID_N})",
-              "let vo = v(outp) - v(outn)", "wrdata lane_hd.txt vo vi vm", ".endc", ".end"]
-    run_deck(folder, "lane_hd", "\n".join(lines) + "\n", ["lane_hd.txt"])
+              "let vo = v(outp) - v(outn)", "wrdata lane_hd.txt vo vi vm", ".endc"]
+    text = lane_blocks.deck_text("* lane harmonics at 100 MHz", header, netlist, "\n".join(lines))
+    run_deck(folder, "lane_hd", text, ["lane_hd.txt"])
     _, data = read_table(Path(folder) / "lane_hd.txt", 4, "time")
     time = data[:, 0]
     levels = distortion(time, data[:, 1], f0, 100e-9, 10)
@@ -160,8 +119,7 @@ def stage_sweeps(folder, header, op, span=0.3, step=1e-3):
     input_cm = (op["inp"] + op["inn"]) / 2
     mid_cm = (op["midp"] + op["midn"]) / 2
     output_cm = (op["outp"] + op["outn"]) / 2
-    lines = deck_head("* stage sweeps at the lane's bias", header)
-    lines += [f".include {ROOT / 'spice' / 'tia_stage1.sp'}", f".include {ROOT / 'spice' / 'tia_stage2.sp'}",
+    lines = [f".include {ROOT / 'spice' / 'tia_stage1.sp'}", f".include {ROOT / 'spice' / 'tia_stage2.sp'}",
               "vdd vdd 0 {vdd}", "vss vss 0 0", f"vnb nbias 0 {op['nbias']}",
               f"vcg1 cmg1 0 {op['cmg1']}", f"vcg2 cmg2 0 {op['cmg2']}",
               f"vcm1 cm_in 0 {input_cm}", f"vcm2 cm_mid 0 {mid_cm}",
@@ -199,10 +157,9 @@ def stage_sweeps(folder, header, op, span=0.3, step=1e-3):
               "let irf = -i(vrf_out)", "wrdata rf_dc.txt irf",
               "ac lin 1 100meg 100meg", "let zcc = -1 / i(vcc_in)",
               "let zcc_real = real(zcc)", "let zcc_imag = imag(zcc)",
-              'echo "r_zero = $&zcc_real"', 'echo "z_imag = $&zcc_imag"',
-              ".endc", ".end"]
-    log = run_deck(folder, "stages", "\n".join(lines) + "\n",
-                   ["stage1_dc.txt", "stage2_dc.txt", "rf_dc.txt"])
+              'echo "r_zero = $&zcc_real"', 'echo "z_imag = $&zcc_imag"', ".endc"]
+    text = lane_blocks.deck_text("* stage sweeps at the lane's bias", header, None, "\n".join(lines))
+    log = run_deck(folder, "stages", text, ["stage1_dc.txt", "stage2_dc.txt", "rf_dc.txt"])
 
     sweeps = {}
     for stage in (1, 2):
@@ -210,9 +167,9 @@ def stage_sweeps(folder, header, op, span=0.3, step=1e-3):
         sweeps[stage] = {"u": data[:, 0], "v": data[:, 1], "i": data[:, 2]}
     _, data = read_table(Path(folder) / "rf_dc.txt", 2, "v-sweep")
     rf = 1.0 / np.polyfit(data[:, 0], data[:, 1], 1)[0]
-    values = printed(log, ["r_zero", "z_imag"])
+    values = lane_blocks.read_values("stages", log, ["r_zero", "z_imag"])
     if values["z_imag"] >= 0:
-        raise SimulationError("the Cc branch does not look capacitive at 100 MHz")
+        raise lane_blocks.MeasurementError("the Cc branch does not look capacitive at 100 MHz")
     passives = {"rf": rf, "r_zero": values["r_zero"],
                 "c_comp": -1.0 / (2 * np.pi * 100e6 * values["z_imag"])}
     return sweeps, passives
@@ -338,7 +295,8 @@ def extract(folder, header, netlist):
     op, response = lane_ac(folder, header, netlist)
     reference, swing = lane_harmonics(folder, header, netlist)
     sweeps, passives = stage_sweeps(folder, header, op)
-    blocks = lane_blocks.measure(folder, header, netlist)
+    levels = {"input_cm": (op["inp"] + op["inn"]) / 2, "output_cm": (op["outp"] + op["outn"]) / 2}
+    blocks = lane_blocks.measure(folder, header, netlist, levels=levels)
 
     spans = {1: SPAN_FACTOR * swing["vi"], 2: min(SPAN_FACTOR * swing["vm"], STAGE2_SPAN)}
     values = dict(passives)
