@@ -6,6 +6,7 @@ vdd vdd 0 {vdd}
 vclk clkd 0 0
 rclk clkd clk 50
 ven cmp_en 0 0
+vswap swap 0 0
 vt5 trim5 0 {vdd}
 vt4 trim4 0 0
 vt3 trim3 0 0
@@ -19,7 +20,7 @@ ipdn inn 0 dc 0 ac 1
 cpdp inp 0 200f
 cpdn inn 0 200f
 
-xdut inp inn outp outn clk cmp_en trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 grunion_rx
+xdut inp inn outp outn clk cmp_en swap trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 grunion_rx
 
 .control
 set num_threads=1

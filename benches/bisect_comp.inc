@@ -1,6 +1,7 @@
 * SUPPLY AND ENABLE
 vsupply vdd 0 {vdd}
 ven cmp_en 0 {vdd}
+vswap swap 0 0
 
 * INPUTS FROM THE TIA OUTPUT
 * The common mode is vdd - 0.42 V, the stage 2 output level at tt (vdd less its 0.42 V load drop).

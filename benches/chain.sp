@@ -7,6 +7,9 @@ Grunion-RX chain: power-up, calibration and a PRBS7 pattern
 vsupply vdd 0 pwl(0 0 500n {vdd})
 vrst rst_n 0 pwl(0 0 500n 0 500.1n {vdd})
 
+* TWO SEARCHES, THE SECOND WITH THE COMPARATOR INPUTS SWAPPED
+vcal_swap cal_swap vdd 0
+
 * CLOCK THROUGH ITS SOURCE RESISTANCE
 vclk clk_src 0 pulse(0 {vdd} 500n 100p 100p 9.9n 20n)
 rclk clk_src clk 50
@@ -15,13 +18,13 @@ rclk clk_src clk 50
 cpd_p inp 0 200f
 cpd_n inn 0 200f
 
-xdut inp inn outp outn clk cmp_en trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 grunion_rx
-xsar rst_n clk cmp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en done sar_cal_logic
+xdut inp inn outp outn clk cmp_en swap trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 grunion_rx
+xsar rst_n clk cmp cal_swap trim5 trim4 trim3 trim2 trim1 trim0 cmp_en swap done sar_cal_logic
 
 .control
 set num_threads=1
 save outp outn cmp_en done rst_n trim5 trim4 trim3 trim2 trim1 trim0
-tran 20p 1.75u 0 20p
+tran 20p 1.95u 0 20p
 
 * CALIBRATION RESULT, 100 NS AFTER DONE
 let bits = (v(trim5) gt 0.9)*32 + (v(trim4) gt 0.9)*16 + (v(trim3) gt 0.9)*8 + (v(trim2) gt 0.9)*4 + (v(trim1) gt 0.9)*2 + (v(trim0) gt 0.9)

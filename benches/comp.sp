@@ -2,5 +2,5 @@
 .include ../spice/strongarm.sp
 .include bisect_comp.inc
 
-xdut inp inn clk cmp_en cmp vdd 0 strongarm
+xdut inp inn clk cmp_en swap cmp vdd 0 strongarm
 .end

@@ -14,6 +14,7 @@ rclk clk_src clk 50
 
 * CALIBRATION DONE: CODE HELD, COMPARATOR DISABLED
 vcmp_en cmp_en 0 0
+vswap swap 0 0
 vtrim5 trim5 0 {vdd}
 vtrim4 trim4 0 0
 vtrim3 trim3 0 0
@@ -21,7 +22,7 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
-xdut inp inn outp outn clk cmp_en trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 grunion_rx
+xdut inp inn outp outn clk cmp_en swap trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 grunion_rx
 
 .control
 set num_threads=1

@@ -12,6 +12,7 @@ cpd_n inn 0 200f
 vclk clk_src 0 0
 rclk clk_src clk 50
 vcmp_en cmp_en 0 0
+vswap swap 0 0
 vtrim5 trim5 0 {vdd}
 vtrim4 trim4 0 0
 vtrim3 trim3 0 0
@@ -19,7 +20,7 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
-xdut inp inn outp outn clk cmp_en trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 grunion_rx
+xdut inp inn outp outn clk cmp_en swap trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 grunion_rx
 
 * CORE REPLICAS
 * The extracted core's devices are renumbered, so each core device is copied here as one

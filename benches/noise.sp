@@ -11,6 +11,7 @@ vdd vdd 0 {vdd}
 vclk clkd 0 0
 rclk clkd clk 50
 ven cmp_en 0 0
+vswap swap 0 0
 vt5 trim5 0 {vdd}
 vt4 trim4 0 0
 vt3 trim3 0 0
@@ -28,7 +29,7 @@ cpdn inn 0 200f
 * Into inp and out of inn, so the input-referred noise is per unit of differential current.
 iin inn inp dc 0 ac 1
 
-xdut inp inn outp outn clk cmp_en trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 grunion_rx
+xdut inp inn outp outn clk cmp_en swap trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 grunion_rx
 
 * POLY NOISE CHECK
 * A lone res_high_po on its own net shows whether the kit's poly resistors make thermal noise

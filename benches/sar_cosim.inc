@@ -1,5 +1,5 @@
 * SAR CALIBRATION LOGIC IN ICARUS
-.subckt sar_cal_logic rst_n clk cmp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en done
+.subckt sar_cal_logic rst_n clk cmp cal_swap trim5 trim4 trim3 trim2 trim1 trim0 cmp_en swap done
 
 * The bridge has no hysteresis and turns its band between in_low and in_high into
 * an unknown level, which Icarus takes as a second falling edge. One threshold at
@@ -13,10 +13,10 @@
 + t_rise=100p t_fall=100p
 
 * first node of each vector is its MSB
-ain [rst_n clk cmp] [rst_n_d clk_d cmp_d] sar_cal_in
-asar [rst_n_d clk_d cmp_d]
-+ [done_d cmp_en_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] sar_cal_rtl
-aout [done_d cmp_en_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
-+ [done cmp_en trim5 trim4 trim3 trim2 trim1 trim0] sar_cal_out
+ain [rst_n clk cmp cal_swap] [rst_n_d clk_d cmp_d cal_swap_d] sar_cal_in
+asar [rst_n_d clk_d cmp_d cal_swap_d]
++ [done_d swap_d cmp_en_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] sar_cal_rtl
+aout [done_d swap_d cmp_en_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ [done swap cmp_en trim5 trim4 trim3 trim2 trim1 trim0] sar_cal_out
 
 .ends sar_cal_logic

@@ -30,10 +30,10 @@ xp3 nbias pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 nf=4 l=1 ad=2.9 as=4.35 pd
 xmb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4.8 nf=1 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; the bias unit the core tails mirror
 
 * DAC UNIT BIAS
-* The 63 sink gates hold about 2 pF. A lone unit at 0.32 uA took over 4 us to charge them
-* after power-up, so the reference runs 32 units in parallel.
-xp4 ndac pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 nf=2 l=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; half of xp6, 10 uA
-xmd ndac ndac vss vss sky130_fd_pr__nfet_01v8 w=0.5 nf=1 l=8 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 32 DAC units at Iu each, stiff enough to charge the sink gates in about 0.3 us
+* The 63 sink gates hold about 2 pF, which a lone reference unit took over 4 us to charge after
+* power-up, so the reference runs 32 units in parallel.
+xp4 ndac pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 nf=1 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; one finger of xp6, 5 uA, so the DAC LSB is about 0.45 mV at the output
+xmd ndac ndac vss vss sky130_fd_pr__nfet_01v8 w=0.5 nf=1 l=8 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 32 DAC units at Iu each, stiff enough to charge the sink gates within the settling wait
 
 * COMMON-MODE REFERENCES
 xr1 vdd vref1 vss sky130_fd_pr__res_high_po_2p85 l=218.5 ; replica of 26 stage 1 loads in parallel

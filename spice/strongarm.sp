@@ -1,4 +1,17 @@
-.subckt strongarm inp inn clk cmp_en cmp vdd vss
+.subckt strongarm inp inn clk cmp_en swap cmp vdd vss
+
+* INPUT CROSSBAR
+* swap high hands inp to the minus side of the pair and inn to the plus side, so a second search
+* with the decision inverted sees the comparator's own offset with the opposite sign. The input
+* common mode is 1.2 to 1.55 V, which an NMOS switch with its gate at vdd cannot pass at 1.62 V.
+xswd_p1 swap_b swap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 nf=1 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum inverter, swap is static
+xswd_n1 swap_b swap vss vss sky130_fd_pr__nfet_01v8 w=0.42 nf=1 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum inverter
+xswd_p2 swap_d swap_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 nf=1 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matches xswd_p1, so both switch phases see one inverter delay apart
+xswd_n2 swap_d swap_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 nf=1 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; matches xswd_n1
+xsw_pp inp swap_d gp vdd sky130_fd_pr__pfet_01v8_lvt w=8 nf=2 l=0.35 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 0.95 kOhm at ss_cold and 1.2 V, under 0.1 ns with the pair's gates, shared drain on the TIA output for less load
+xsw_nn inn swap_d gn vdd sky130_fd_pr__pfet_01v8_lvt w=8 nf=2 l=0.35 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; matches xsw_pp
+xsw_pn inp swap_b gn vdd sky130_fd_pr__pfet_01v8_lvt w=8 nf=2 l=0.35 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; matches xsw_pp
+xsw_np inn swap_b gp vdd sky130_fd_pr__pfet_01v8_lvt w=8 nf=2 l=0.35 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; matches xsw_pp
 
 * CLOCK GATE
 xgate_pa clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 nf=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the NAND drives one inverter only
@@ -13,14 +26,14 @@ xtail tail clkg vss vss sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.5 ad=0.29 as=0.29 p
 
 * INPUT PAIR
 * Four unit devices a side, each its own instance so that each draws its own mismatch.
-xin_p1 dinp inp tail vss sky130_fd_pr__nfet_01v8 w=6 nf=1 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 18 um2 a side for 1.2 mV sigma, wide for gm/Id, idle load under 40 fF
-xin_p2 dinp inp tail vss sky130_fd_pr__nfet_01v8 w=6 nf=1 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xin_p1
-xin_p3 dinp inp tail vss sky130_fd_pr__nfet_01v8 w=6 nf=1 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xin_p1
-xin_p4 dinp inp tail vss sky130_fd_pr__nfet_01v8 w=6 nf=1 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xin_p1
-xin_n1 dinn inn tail vss sky130_fd_pr__nfet_01v8 w=6 nf=1 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xin_p1
-xin_n2 dinn inn tail vss sky130_fd_pr__nfet_01v8 w=6 nf=1 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xin_p1
-xin_n3 dinn inn tail vss sky130_fd_pr__nfet_01v8 w=6 nf=1 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xin_p1
-xin_n4 dinn inn tail vss sky130_fd_pr__nfet_01v8 w=6 nf=1 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xin_p1
+xin_p1 dinp gp tail vss sky130_fd_pr__nfet_01v8 w=6 nf=1 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 18 um2 a side for 1.2 mV sigma, wide for gm/Id, idle load under 40 fF
+xin_p2 dinp gp tail vss sky130_fd_pr__nfet_01v8 w=6 nf=1 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xin_p1
+xin_p3 dinp gp tail vss sky130_fd_pr__nfet_01v8 w=6 nf=1 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xin_p1
+xin_p4 dinp gp tail vss sky130_fd_pr__nfet_01v8 w=6 nf=1 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xin_p1
+xin_n1 dinn gn tail vss sky130_fd_pr__nfet_01v8 w=6 nf=1 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xin_p1
+xin_n2 dinn gn tail vss sky130_fd_pr__nfet_01v8 w=6 nf=1 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xin_p1
+xin_n3 dinn gn tail vss sky130_fd_pr__nfet_01v8 w=6 nf=1 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xin_p1
+xin_n4 dinn gn tail vss sky130_fd_pr__nfet_01v8 w=6 nf=1 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xin_p1
 
 * REGENERATIVE LATCH
 xlat_np outn outp dinp vss sky130_fd_pr__nfet_01v8 w=4 nf=1 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; its threshold mismatch reaches the input at about a sixth, 0.4 mV
@@ -64,6 +77,10 @@ xrst_ne rst_low cmp_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 nf=1 l=0.15 ad=0.2
 * ESTIMATED WIRE LOAD
 cw_inp inp vss 2f ; estimated wire load
 cw_inn inn vss 2f ; estimated wire load
+cw_gp gp vss 2f ; estimated wire load
+cw_gn gn vss 2f ; estimated wire load
+cw_swap_d swap_d vss 2f ; estimated wire load
+cw_swap_b swap_b vss 2f ; estimated wire load
 cw_tail tail vss 2f ; estimated wire load
 cw_dinp dinp vss 1f ; estimated wire load
 cw_dinn dinn vss 1f ; estimated wire load

@@ -92,13 +92,14 @@ LANE_BENCH = """
 vsupply vdd 0 {vdd}
 vclk clk 0 0
 vcmp_en cmp_en 0 0
+vswap swap 0 0
 vtrim5 trim5 0 {vdd}
 vtrim4 trim4 0 0
 vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
-xlane inp inn outp outn clk cmp_en trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 grunion_rx
+xlane inp inn outp outn clk cmp_en swap trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 grunion_rx
 
 .control
 set num_threads=1
@@ -194,7 +195,8 @@ rout_n drive_n inn {ohms}
 vclk clk_src 0 pulse(0 {{vdd}} 9.95n 100p 100p 9.9n 20n)
 rclk clk_src clk 50
 cbridge cmp 0 5f
-xcmp inp inn clk cmp_en cmp vdd 0 strongarm
+vswap swap 0 0
+xcmp inp inn clk cmp_en swap cmp vdd 0 strongarm
 
 .control
 set num_threads=1

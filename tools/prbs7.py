@@ -1,6 +1,6 @@
 import sys
 
-PATTERN_START = 1.6e-6  # s, first bit edge
+PATTERN_START = 1.8e-6  # s, first bit edge
 BIT_TIME = 2e-9         # s, 500 Mb/s
 BIT_COUNT = 64
 AMPLITUDE = 40e-6       # A, differential peak

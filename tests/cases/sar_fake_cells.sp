@@ -49,8 +49,9 @@ ileak inp vss {fake_leak}
 
 * COMPARATOR
 * Reads 1 when inp is more than fake_trip above inn, whatever the clock
-.subckt strongarm inp inn clk cmp_en cmp vdd vss
+.subckt strongarm inp inn clk cmp_en swap cmp vdd vss
 bcmp cmp vss v = (v(inp) - v(inn) > {fake_trip}) ? v(vdd) : 0
 rclk clk vss 1meg
 ren cmp_en vss 1meg
+rswap swap vss 1meg
 .ends strongarm

@@ -1,0 +1,47 @@
+.include spice/grunion_rx.sp
+.include benches/sar_cosim.inc
+
+* SUPPLY UP, RESET RELEASED AFTER THE OPERATING POINT
+vsupply vdd 0 {vdd}
+vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
+
+* CLOCK THROUGH ITS SOURCE RESISTANCE
+vclk clk_src 0 pulse(0 {vdd} 20n 100p 100p 9.9n 20n)
+rclk clk_src clk 50
+
+* PHOTODIODES DARK
+ipd_p 0 inp 0
+ipd_n 0 inn 0
+cpd_p inp 0 200f
+cpd_n inn 0 200f
+
+xdut inp inn outp outn clk cmp_en swap trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 grunion_rx
+xsar rst_n clk cmp cal_swap trim5 trim4 trim3 trim2 trim1 trim0 cmp_en swap done sar_cal_logic
+
+.control
+set num_threads=1
+save outp outn cmp_en done trim5 trim4 trim3 trim2 trim1 trim0
+* done rises about 1 us after reset in the swapped search, 0.8 us in the single one
+tran 50p 1150n 0 50p
+
+* UNTRIMMED: RESET CODE, JUST BEFORE THE COMPARATOR IS ENABLED
+let vdiff = v(outp) - v(outn)
+meas tran t_enable when v(cmp_en)=0.9 rise=1
+meas tran untrimmed find vdiff at=t_enable
+let offset_untrimmed_mv = abs(untrimmed)*1e3
+echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
+
+* RESIDUAL: 100 NS AFTER DONE, CLOCK GATED OFF
+meas tran t_done when v(done)=0.9 rise=1
+let t_end = t_done + 100n
+meas tran residual find vdiff at=t_end
+let offset_residual_mv = abs(residual)*1e3
+echo "offset_residual_mv = $&offset_residual_mv"
+
+* CODE MARGIN
+let code_vec = (v(trim5) gt 0.9)*32 + (v(trim4) gt 0.9)*16 + (v(trim3) gt 0.9)*8 + (v(trim2) gt 0.9)*4 + (v(trim1) gt 0.9)*2 + (v(trim0) gt 0.9)
+meas tran code find code_vec at=t_end
+let code_margin = min(code, 63 - code)
+echo "code = $&code"
+echo "code_margin = $&code_margin"
+.endc
