@@ -165,3 +165,92 @@ the layout fault, the model and the planted faults.
        and runs sar_cal around the model with them. Two crossed bit drivers (bits 3 and 4) make the code
        non-monotonic, move the measured steps and fail sar_bench.
      - fault dac_bits_crossed, caught by sar_bench, in the CI run named in the README
+
+Third review
+------------
+
+Once the specification was built, the lane was read again as built, from its netlists, testbenches and the
+waveforms of a whole sign-off run, with cases rerun on the extracted core at held-out seeds and corners, and
+the model was used in a chip testbench of its own. The plan for calibration to the LSB, the input clamp, the
+drawn blocks and the two modes was then read by one more reviewer who had no part in it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 17
+     - The calibration stops at the comparator's offset, not at the LSB. A seed at tt went from 1.33 mV
+       untrimmed to 4.24 mV after calibration (4.60 mV at ff_cold). On 40 held-out seeds at tt the rms fell
+       only from 2.96 to 1.45 mV, and 8 seeds ended further from zero than they started.
+     - serious for the product (the 8 mV limit holds)
+     - A crossbar of four pfet_01v8_lvt switches in front of the comparator's pair, and a second search
+       with the inputs swapped and the decision inverted. The final code is the rounded mean of the two,
+       and the LSB is halved to about 0.45 mV. The residual budget is 1.0 mV.
+     - own row residual_swap at the four corners (bench cal), own row residual_single at tt (bench
+       cal_single), `make montecarlo` (doc/montecarlo.md)
+   * - 18
+     - The search always ends on the side where cmp was last 1, so the residual carries a one-sided bias of
+       about half an LSB. With no mismatch a search starts at -0.447 mV and ends at +0.447 mV, and the
+       held-out residual mean was +0.78 mV at tt.
+     - minor
+     - Each search loses half a code on average, so one is added to the sum of the two codes before it is
+       halved. Where the corrected mean falls between two codes the lower is taken, which leaves at most
+       one LSB, and the budget counts that whole LSB.
+     - own row residual_swap, the SAR bench's swap-mode cases (row sar_bench)
+   * - 19
+     - Input overload reverses the output. At ss_hot a DC differential sweep peaks at 537 mV at 160 uA,
+       crosses zero at 595 uA and reaches -308 mV at 1 mA, and inp reaches 2.18 V at 500 uA.
+     - serious for the product (no row of the specification)
+     - A clamp between inp and inn in the core.
+     - own overload rows at the four corners (bench overload)
+   * - 20
+     - A clamp across Rf cannot help. With lvt diodes across each Rf at ss_hot the output still reversed,
+       to -1.59 V at 1.9 mA, with inp at 3.02 V. By KCL outp - outn = RL2 (I_T2 - 2I) whatever sits across
+       Rf, so the sign reverses at I_T2/2.
+     - serious (the plan as first written)
+     - The clamp returns the current between the inputs instead.
+     - own overload rows and the bandwidth row at the four corners
+   * - 21
+     - The mean of two floored codes has no half LSB. A trip point at code 37.9 with no comparator offset
+       gives a = b = 37 and leaves 0.9 LSB. In the high range the LSB would double.
+     - serious (the plan as first written)
+     - The whole LSB is budgeted and the LSB is halved. In the high range the DAC unit current halves
+       with Rf, so the output LSB stays the same.
+     - own row residual_swap; the high range is not built yet
+   * - 22
+     - A switch inside Rf at the output common mode: a pfet_01v8 of 1 um at ss_cold and 1.2 V has 15 to
+       21 kOhm, and its on-resistance halves over 100 mV.
+     - minor
+     - The crossbar and the later gain switch are pfet_01v8_lvt, sized at ss_cold and 1.62 V (each
+       crossbar switch has about 0.95 kOhm there). The gain switch will sit at the input end of Rf.
+     - the comparator rows and the lane's rows on the crossbar; the high range is not built yet
+   * - 23
+     - A range changed after calibration: a low-range code in the high range doubles the trim and leaves up
+       to the whole untrimmed offset.
+     - minor
+     - gain_hi and la_en will go to sar_cal, and a change restarts the calibration.
+     - not built yet (the modes come with the high range and the limiting amplifier)
+   * - 24
+     - The high range is short of margin with the present Cc. With Rf doubled on the extracted core,
+       pm_main was 47.3 degrees at ff_cold, and Cc x1.25 gave 51.3 degrees and 208 MHz at ss_hot.
+     - serious for the high range
+     - The compensation will switch with the range, and the switch must not cut Rf.
+     - not built yet (the high range)
+   * - 25
+     - CI time undercounted. Swap-mode and high-range calibrations of 40 to 60 s each bring CI to about 150
+       to 190 CPU minutes, 30 to 37 minutes on 8 cores.
+     - minor
+     - The single search runs at tt only, the high range will run 4 seeds a corner, and the rest moves to
+       `make montecarlo`. Each landing records its CI time.
+     - the CI time in the README
+   * - 26
+     - Model inputs read X as zero. trim driven X counted as code 0 and the search walked to 63 with done
+       high, iin X or unconnected read 0 A, and NaN on iin ran on.
+     - minor
+     - An unknown or NaN level on a live input stops the model with an error.
+     - a test of each input in tests/test_model.py

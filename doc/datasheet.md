@@ -14,10 +14,10 @@ sar_cal, a small SystemVerilog block. Every analog device is a 1.8 V device of t
  photodiode       |   +----------+  mid  +---------------+  out           |
  inp, inn ->------+-->| stage 1  |------>| stage 2       |----+-----------+--> outp, outn
                   |   | CMFB1    |       | CMFB2, Cc, Rz |    |
-                  |   +----------+       +---------------+    +--> strongarm --> cmp ---+
-                  |                                              clk, cmp_en            |
-                  +<-- trim_dac <-- trim5..trim0 <-- sar_cal <--------------------------+
-                                                     clk, rst_n, done
+                  |   +----------+       +---------------+    +--> swap --> strongarm --> cmp ---+
+                  |                                             clk, cmp_en                    |
+                  +<-- trim_dac <-- trim5..trim0 <-- sar_cal <---------------------------------+
+                                                     clk, rst_n, cal_swap, done
  beta_bias: Vgs/R current for the tails and the DAC, common-mode references
 ```
 
@@ -37,8 +37,9 @@ schematics.
 | outp, outn | out | differential output voltage, common mode held by CMFB2 |
 | clk | in | calibration clock, 1.8 V CMOS. The comparator evaluates while it is high. |
 | cmp_en | in, from sar_cal | comparator clock enable. Low holds the comparator and its latch in reset. |
+| swap | in, from sar_cal | comparator input crossbar. High hands outp to the comparator's minus input and outn to its plus input. |
 | trim5 .. trim0 | in, from sar_cal | trim code with trim5 as its MSB. A larger code pulls the output negative. |
-| cmp | out, to sar_cal | latched decision, 1 when outp is above outn, 0 while cmp_en is low |
+| cmp | out, to sar_cal | latched decision, 1 when the comparator's plus input is above its minus input (outp above outn with swap low), 0 while cmp_en is low |
 | vdd, vss | supply | one supply for the whole lane |
 
 ### Calibration logic, sar_cal
@@ -48,13 +49,16 @@ schematics.
 | clk | in | the same clock as the lane; every state flop changes on its falling edge |
 | rst_n | in | asynchronous reset, active low. Its release passes two falling-edge flops. |
 | cmp | in | the comparator's decision, sampled on the falling edge while cmp_en is high |
+| cal_swap | in | static. High runs the second search with the comparator inputs swapped, low runs one search. |
 | trim[5:0] | out | trim code, 32 (100000) in reset, held after done |
-| cmp_en | out | high during the six decisions only |
+| cmp_en | out | high during the decisions only |
+| swap | out | high from the end of the first search until done, with cal_swap high |
 | done | out | calibration finished, high until the next reset |
 
 | parameter | default | meaning |
 |---|---|---|
 | WAIT_CYCLES | 32 | falling clock edges counted after the reset synchroniser before the first decision |
+| SWAP_WAIT_CYCLES | 4 | falling clock edges with cmp_en low between the two searches |
 
 ## Operating conditions
 
@@ -88,23 +92,44 @@ ends and both temperature ends (60 in all) outside CI.
 
 ## Calibration
 
-The calibration runs once after each reset and needs the clock running:
+The calibration runs once after each reset and needs the clock running. With cal_swap high, the product's
+default, it takes two searches:
 
-1. rst_n low holds sar_cal in reset with trim at 32 and cmp_en low.
+1. rst_n low holds sar_cal in reset with trim at 32, and cmp_en and swap low.
 2. After rst_n rises, two falling clock edges release the reset synchroniser.
 3. sar_cal then counts WAIT_CYCLES falling edges, so that the bias, the DAC reference and both common-mode
    loops have settled before the first decision.
-4. cmp_en rises on a falling edge. The comparator decides on each high clock phase, and on the next falling
-   edge sar_cal keeps or clears the bit under trial (kept when cmp is 1) and sets the next lower bit.
-5. After six decisions cmp_en falls, done rises and the code is held until the next reset.
+4. cmp_en rises on a falling edge (the 34th after the release). The comparator decides on each high clock
+   phase, and on the next falling edge sar_cal keeps or clears the bit under trial (kept when cmp is 1) and
+   sets the next lower bit. Six decisions give code a.
+5. On the sixth falling edge trim returns to 32, swap rises and cmp_en falls. The crossbar now hands inp to
+   the comparator's minus input and inn to its plus input.
+6. After SWAP_WAIT_CYCLES falling edges cmp_en rises again (the 44th edge) and a second search of six
+   decisions runs, with each bit kept when cmp is 0. This gives code b.
+7. On the twelfth decision (the 50th edge) trim takes (a + b + 1) >> 1, swap and cmp_en fall, done rises and
+   the code is held until the next reset.
 
-Trim and cmp_en change only on the falling edge, while the comparator is in reset, so the DAC and the amplifier
-settle through the low half period before each decision. With the 20 ns clock the sequence takes 40 clock
-periods, and done rises about 800 ns after rst_n.
+The comparator's own offset moves the two trip points in opposite directions, so the mean of a and b cancels
+it. Each search ends on the last code before its trip point, half a code low on average, and the added one
+restores that half code before the halving. Where the corrected mean falls between two codes the lower one is
+taken, so the quantisation term is at most one LSB either way.
+
+With cal_swap low the first search alone runs and done rises on the 40th falling edge. Its residual then
+carries the comparator's offset and the one-sided quantisation of a single search.
+
+Trim, swap and cmp_en change only on the falling edge, while the comparator is in reset, so the DAC and the
+amplifier settle through the low half period before each decision.
+
+| condition | value |
+|---|---|
+| clock | 50 MHz, 50% duty, 100 ps edges through 50 Ohm |
+| done after rst_n rises | 50 clock periods (about 1.0 us) with cal_swap high, 40 with it low |
+| comparator clock to cmp | see the comp_delay row |
+| trim step at the output | about 0.45 mV at tt, range about +-14 mV |
 
 The chain testbench ramps the supply from 0 to vdd in 500 ns, releases rst_n at the end of the ramp and starts
-the clock there. The pattern starts at 1.6 us, after done. The cal_wait row gives the margin between the end
-of the settling and the rise of cmp_en.
+the clock there. The pattern starts at 1.8 us, after done. The cal_wait row gives the margin between the end
+of the settling and the first rise of cmp_en.
 
 ## Rules of use
 
