@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all logic pattern layout extract layout-png chain test unit signoff pending clean crossings
+.PHONY: all logic pattern layout extract layout-png chain test unit signoff pending clean crossings montecarlo
 
 all: logic pattern extract
 
@@ -76,6 +76,32 @@ crossings: all
 	@mkdir -p build
 	$(PYTHON) tools/crossings.py signoff/crossed.toml > build/crossings.toml
 	$(SIGNOFF) run build/crossings.toml
+
+# MISMATCH SWEEPS OUTSIDE CI
+# Each sweep draws fixed seeds into its own folder. Its record beside the folder keeps the
+# command, the commit with any uncommitted change to the inputs, and signoff's exit status, which
+# is not checked here: failed samples go into doc/montecarlo.md. MC_SAMPLES sets every count.
+MC_JOBS ?= 6
+MC_SEED ?= 1
+MC_SAMPLES ?=
+MC_FOLDER := build/montecarlo
+MC_INPUTS := Makefile signoff spice benches rtl layout tools/merge_fingers.py
+MC_SWEEPS := cal_tt:cal:tt:100 cal_ss_cold:cal:ss_cold:50 cal_ff_cold:cal:ff_cold:50 \
+	cal_single_tt:cal_single:tt:100 comp_tt:comp:tt:200
+
+montecarlo: all
+	@rm -rf $(MC_FOLDER) && mkdir -p $(MC_FOLDER)
+	@for sweep in $(MC_SWEEPS); do \
+		set -- $$(echo $$sweep | tr : ' '); \
+		command="$(SIGNOFF) sim signoff/grunion.toml $$2 --corner $$3 --samples $(or $(MC_SAMPLES),$$4) --seed $(MC_SEED) -j $(MC_JOBS) --out $(MC_FOLDER)/$$1"; \
+		record=$(MC_FOLDER)/$$1.sweep; \
+		echo "== $$command"; \
+		{ echo "command $$command"; echo "commit $$(git rev-parse HEAD)"; \
+		  git status --porcelain -- $(MC_INPUTS) | sed 's/^/changed /'; } > $$record; \
+		$$command > $(MC_FOLDER)/$$1.log 2>&1; echo "exit $$?" >> $$record; \
+		tail -n 4 $(MC_FOLDER)/$$1.log; \
+	done
+	$(PYTHON) tools/montecarlo.py $(MC_FOLDER)
 
 # DATASHEET FROM THE LAST SIGN-OFF RUN OF EACH CONFIGURATION
 .PHONY: datasheet
