@@ -1,0 +1,2 @@
+* run at ff_cold
+.option seed=10001

@@ -1,0 +1,2 @@
+* run at ss_cold
+.option seed=10001
