@@ -81,6 +81,7 @@ crossings: all
 # Each sweep draws fixed seeds into its own folder. Its record beside the folder keeps the
 # command, the commit with any uncommitted change to the inputs, and signoff's exit status, which
 # is not checked here: failed samples go into doc/montecarlo.md. MC_SAMPLES sets every count.
+# Commit nothing while it runs, because the generator refuses sweeps made at different commits.
 MC_JOBS ?= 6
 MC_SEED ?= 1
 MC_SAMPLES ?=
