@@ -56,14 +56,14 @@ def run_log(folder, sweep, seed):
     return folder / sweep / "spec" / plan.bench / f"{plan.corner}_sample_{seed}" / "run.log"
 
 
-def set_residual(folder, sweep, seed, millivolts):
+def set_offset(folder, sweep, seed, millivolts, name="residual"):
     log = run_log(folder, sweep, seed)
     lines = []
     for line in log.read_text().splitlines():
-        if line.startswith("residual "):
-            line = f"residual            =  {millivolts * 1e-3:.6e}"
-        elif line.startswith("offset_residual_mv"):
-            line = f"offset_residual_mv = {abs(millivolts):g}"
+        if line.startswith(f"{name} "):
+            line = f"{name:<20}=  {millivolts * 1e-3:.6e}"
+        elif line.startswith(f"offset_{name}_mv"):
+            line = f"offset_{name}_mv = {abs(millivolts):g}"
         lines.append(line)
     log.write_text("\n".join(lines) + "\n")
 
@@ -217,7 +217,7 @@ def test_document_lists_every_failure(folder, tmp_path, capsys):
 
 
 def test_single_mode_failure_above_eight(folder, tmp_path, capsys):
-    set_residual(folder, "cal_single_tt", 10002, -8.5)
+    set_offset(folder, "cal_single_tt", 10002, -8.5)
     result, doc, _ = generate(folder, tmp_path, capsys)
     assert result.returncode == 0, result.stderr
     assert table_row(doc.read_text(), "| cal_single_tt | 10002 |")[2:5] == [
@@ -225,8 +225,8 @@ def test_single_mode_failure_above_eight(folder, tmp_path, capsys):
 
 
 def test_worst_follows_values_swapped(folder, tmp_path, capsys):
-    set_residual(folder, "cal_tt", 10001, 1.4)
-    set_residual(folder, "cal_tt", 10003, 0.3)
+    set_offset(folder, "cal_tt", 10001, 1.4)
+    set_offset(folder, "cal_tt", 10003, 0.3)
     result, doc, _ = generate(folder, tmp_path, capsys)
     assert result.returncode == 0, result.stderr
     swap = table_row(doc.read_text(), "| tt | swap |")
@@ -237,7 +237,26 @@ def test_worst_follows_values_swapped(folder, tmp_path, capsys):
 def test_same_seeds_compared(folder, tmp_path, capsys):
     result, doc, _ = generate(folder, tmp_path, capsys)
     assert result.returncode == 0, result.stderr
-    assert "swap search leaves 0.976 mV rms and the single search 2.455 mV rms" in doc.read_text()
+    text = doc.read_text()
+    assert "swap search leaves 0.976 mV rms and the single search 2.455 mV rms" in text
+    assert "untrimmed offsets of the two modes differ by 0.000 mV at most" in text
+
+
+def test_modes_apart(folder, tmp_path, capsys):
+    set_offset(folder, "cal_single_tt", 10002, 0.6, "untrimmed")
+    result, doc, _ = generate(folder, tmp_path, capsys)
+    assert result.returncode == 0, result.stderr
+    assert "untrimmed offsets of the two modes differ by 0.100 mV at most" in doc.read_text()
+
+
+def test_other_seeds_not_compared(folder, tmp_path, capsys):
+    path = folder / "cal_single_tt.sweep"
+    path.write_text(path.read_text().replace("--samples 4", "--samples 5"))
+    result, doc, _ = generate(folder, tmp_path, capsys)
+    assert result.returncode == 0, result.stderr
+    text = doc.read_text()
+    assert "same seeds" not in text
+    assert table_row(text, "| cal_single_tt | 10005 |")[2] == "run failed: no run folder"
 
 
 def test_nothing_failed(folder, tmp_path, capsys):

@@ -495,9 +495,17 @@ def comparison(sweeps):
     both = calibration_summary(swap), calibration_summary(single)
     if any(summary["rms_residual"] is None for summary in both):
         return []
-    return [f"At tt, on the same seeds, the swap search leaves {number(both[0]['rms_residual'])} mV rms "
-            f"and the single search {number(both[1]['rms_residual'])} mV rms, from "
-            f"{number(both[0]['rms_untrimmed'])} mV rms untrimmed.", ""]
+    untrimmed = {sample.seed: sample.figures["untrimmed"] for sample in swap.good}
+    apart = max((abs(sample.figures["untrimmed"] - untrimmed[sample.seed]) * 1e3
+                 for sample in single.good if sample.seed in untrimmed), default=None)
+    lines = [f"At tt both modes ran on the same seeds. The swap search leaves "
+             f"{number(both[0]['rms_residual'])} mV rms and the single search "
+             f"{number(both[1]['rms_residual'])} mV rms, from {number(both[0]['rms_untrimmed'])} mV rms "
+             "untrimmed."]
+    if apart is not None:
+        lines[0] += (f" On the seeds that both finished, the untrimmed offsets of the two modes differ "
+                     f"by {number(apart)} mV at most.")
+    return lines + [""]
 
 
 def document(sweeps, commit, picture):
@@ -510,10 +518,15 @@ def document(sweeps, commit, picture):
         "# Mismatch sweeps",
         "",
         f"The sweeps ran at commit {commit} {run_dates(sweeps)}, as read from the times of their run logs. "
-        "Each sweep is one `signoff sim` command on signoff/grunion.toml with fixed seeds, one ngspice "
-        "run a sample. The run time per sample is the mean time of one such run on one core.",
+        f"Each sweep is one `signoff sim` command on {', '.join(sorted({s.config for s in sweeps}))} with "
+        "fixed seeds, one ngspice run a sample. The run time per sample is the mean time of one such run "
+        "on one core.",
         "",
         *sweeps_table(sweeps),
+        "",
+        "signoff numbers the samples of `--seed S` from 10000 S + 1. It exits non-zero when a run fails "
+        "or a row of the configuration is missed on the samples. The failures below are read from the "
+        "runs themselves.",
         "",
         "## Calibration",
         "",
