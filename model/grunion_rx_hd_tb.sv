@@ -13,7 +13,7 @@ module grunion_rx_hd_tb #(
   logic [5:0] trim = 6'b100000;
 
   grunion_rx_model #(.STEP_PS(STEP_PS)) dut (
-    .iin(iin), .clk(clk), .cmp_en(cmp_en), .trim(trim), .vout(vout), .cmp(cmp)
+    .iin(iin), .clk(clk), .cmp_en(cmp_en), .swap(1'b0), .trim(trim), .vout(vout), .cmp(cmp)
   );
 
   harmonic_meter meter_in ();

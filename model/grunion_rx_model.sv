@@ -4,9 +4,11 @@
 module grunion_rx_model #(
   parameter int STEP_PS = 10  // fixed integration step
 ) (
-  input  real        iin,     // A, into inp and out of inn
+  // Left unconnected, iin reads NaN and stops the model, where a bare real port would read 0 A
+  input  real        iin = $bitstoreal(64'h7ff8_0000_0000_0001),  // A, into inp and out of inn
   input  logic       clk,
   input  logic       cmp_en,
+  input  logic       swap,    // comparator inputs crossed
   input  logic [5:0] trim,
   output real        vout,    // V, outp - outn
   output logic       cmp
@@ -25,14 +27,16 @@ module grunion_rx_model #(
   real vos;                                     // untrimmed offset at the stage 1 input
   real dac_zero;                                // DAC current into the input node at code 0
   real dac_bit0, dac_bit1, dac_bit2, dac_bit3, dac_bit4, dac_bit5;
-  real cmp_offset;                              // comparator trip point on vout
+  real cmp_offset;                              // comparator trip point on vout, swap low
+  real cmp_offset_swap;                         // the same with swap high
 
-  localparam int KEYS = 37;
+  localparam int KEYS = 38;
 
   // STATE
   real vi, vm, vo, vc;  // input node, stage 1 output, output, voltage across Cc from the vm side
   real i_photo;         // photodiode and DAC current into the input node
   real h;
+  bit  running = 0;     // inputs are checked from the operating point on
 
   // POLYNOMIALS
   // Input-related: the pair's output current against its input, a current into the stage's
@@ -146,22 +150,44 @@ module grunion_rx_model #(
   // Each bit steers its own units, so the bits add.
   function real dac_current(input logic [5:0] code);
     dac_current = dac_zero;
-    if (code[0] === 1'b1) dac_current += dac_bit0;
-    if (code[1] === 1'b1) dac_current += dac_bit1;
-    if (code[2] === 1'b1) dac_current += dac_bit2;
-    if (code[3] === 1'b1) dac_current += dac_bit3;
-    if (code[4] === 1'b1) dac_current += dac_bit4;
-    if (code[5] === 1'b1) dac_current += dac_bit5;
+    if (code[0]) dac_current += dac_bit0;
+    if (code[1]) dac_current += dac_bit1;
+    if (code[2]) dac_current += dac_bit2;
+    if (code[3]) dac_current += dac_bit3;
+    if (code[4]) dac_current += dac_bit4;
+    if (code[5]) dac_current += dac_bit5;
   endfunction
 
   // COMPARATOR
   // Decides on the rising clock edge and holds through the low phase; disabled, it reads 0.
+  // With swap high its pair sees -vout, and its own trip point there is -cmp_offset_swap.
   initial cmp = 1'b0;
 
   always @(posedge clk or negedge cmp_en) begin
-    if (cmp_en !== 1'b1) cmp <= 1'b0;
-    else                 cmp <= vout > cmp_offset;
+    if (!cmp_en)    cmp <= 1'b0;
+    else if (!swap) cmp <= vout > cmp_offset;
+    else            cmp <= -vout > -cmp_offset_swap;
   end
+
+  // UNKNOWN INPUTS
+  // An unknown level would otherwise read as 0 (a trim of X counts as code 0), so the model stops.
+  function bit finite(input real value);
+    finite = value == value && value - value == 0.0;
+  endfunction
+
+  task check_logic_inputs;
+    if ($isunknown(clk))    $fatal(1, "grunion_rx_model: clk is unknown (%b) at %0t", clk, $time);
+    if ($isunknown(cmp_en)) $fatal(1, "grunion_rx_model: cmp_en is unknown (%b) at %0t", cmp_en, $time);
+    if ($isunknown(swap))   $fatal(1, "grunion_rx_model: swap is unknown (%b) at %0t", swap, $time);
+    if ($isunknown(trim))   $fatal(1, "grunion_rx_model: trim is unknown (%b) at %0t", trim, $time);
+  endtask
+
+  task check_iin;
+    if (!finite(iin)) $fatal(1, "grunion_rx_model: iin is not a finite number (%g) at %0t", iin, $time);
+  endtask
+
+  always @(clk or cmp_en or swap or trim)
+    if (running) check_logic_inputs();
 
   // COEFFICIENT FILE
   task read_coefficients;
@@ -225,6 +251,7 @@ module grunion_rx_model #(
         "cmp_offset": begin cmp_offset = value; seen[34] = 1; end
         "c_in_mid":   begin c_in_mid = value;   seen[35] = 1; end
         "c_mid_out":  begin c_mid_out = value;  seen[36] = 1; end
+        "cmp_offset_swap": begin cmp_offset_swap = value; seen[37] = 1; end
         default: $fatal(1, "grunion_rx_model: %0s line %0d has an unknown key", path, line_number);
       endcase
     end
@@ -250,7 +277,7 @@ module grunion_rx_model #(
       27: key_name = "dac_zero";  28: key_name = "dac_bit0";  29: key_name = "dac_bit1";
       30: key_name = "dac_bit2";  31: key_name = "dac_bit3";  32: key_name = "dac_bit4";
       33: key_name = "dac_bit5";  34: key_name = "cmp_offset";
-      35: key_name = "c_in_mid";  36: key_name = "c_mid_out";
+      35: key_name = "c_in_mid";  36: key_name = "c_mid_out";  37: key_name = "cmp_offset_swap";
       default: key_name = "?";
     endcase
   endfunction
@@ -279,6 +306,9 @@ module grunion_rx_model #(
 
     vi = 0.0;  vm = 0.0;  vo = 0.0;  vc = 0.0;
     #0;
+    running = 1;
+    check_logic_inputs();
+    check_iin();
     i_photo = 2.0 * iin + dac_current(trim);
     for (iteration = 0; iteration < 50; iteration++) begin
       node_currents();
@@ -300,6 +330,7 @@ module grunion_rx_model #(
       vo_next = 2.0 * vo - vo_old;  vc_next = 2.0 * vc - vc_old;
       vi_old = vi;  vm_old = vm;  vo_old = vo;  vc_old = vc;
       vi = vi_next;  vm = vm_next;  vo = vo_next;  vc = vc_next;
+      check_iin();
       i_photo = 2.0 * iin + dac_current(trim);
       for (iteration = 0; iteration < 20; iteration++) begin
         node_currents();

@@ -14,6 +14,7 @@ import tia_fit  # noqa: E402
 import model_bench  # noqa: E402
 
 NOMINAL = ROOT / "tests" / "cases" / "model_nominal.coef"
+INPUTS_TB = ROOT / "tests" / "cases" / "model_inputs_tb.sv"
 
 
 def nominal():
@@ -210,3 +211,63 @@ def test_model_refuses_a_bad_coefficient_file(model_image, tmp_path, change):
         path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("s2_g9")))
     with pytest.raises(model_bench.ModelError):
         model_bench.run_model(model_image, path, 100e6, 40e-6)
+
+
+# INPUTS
+@pytest.fixture(scope="module")
+def inputs_images(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("inputs")
+    images = {}
+    for open_port in (0, 1, 2):
+        image = folder / f"inputs_{open_port}.vvp"
+        subprocess.run(["iverilog", "-g2012", f"-Pmodel_inputs_tb.OPEN={open_port}", "-o", str(image),
+                        str(ROOT / "model" / "grunion_rx_model.sv"), str(INPUTS_TB)], check=True, timeout=120)
+        images[open_port] = image
+    return images
+
+
+def run_inputs(image, *plusargs):
+    run = subprocess.run(["vvp", "-n", str(image), f"+coefficients={NOMINAL}", *plusargs],
+                         capture_output=True, text=True, timeout=60)
+    return run, printed(run.stdout)
+
+
+def test_clean_inputs_run(inputs_images):
+    run, values = run_inputs(inputs_images[0])
+    assert run.returncode == 0 and values["ran"] == 1
+
+
+@pytest.mark.parametrize("broken, message", [
+    ("trim_start", "trim is unknown"),
+    ("trim", "trim is unknown"),
+    ("iin_nan", "iin is not a finite number"),
+    ("iin_inf", "iin is not a finite number"),
+    ("clk", "clk is unknown"),
+    ("cmp_en", "cmp_en is unknown"),
+    ("swap", "swap is unknown"),
+])
+def test_broken_input_stops_the_model(inputs_images, broken, message):
+    run, values = run_inputs(inputs_images[0], f"+break={broken}")
+    assert run.returncode != 0 and "ran" not in values
+    assert message in run.stdout + run.stderr
+
+
+@pytest.mark.parametrize("open_port, message", [(1, "iin is not a finite number"), (2, "swap is unknown")])
+def test_open_input_stops_the_model(inputs_images, open_port, message):
+    run, values = run_inputs(inputs_images[open_port])
+    assert run.returncode != 0 and "vout" not in values
+    assert message in run.stdout + run.stderr
+
+
+@pytest.mark.parametrize("current", [1e-6, -1e-6])
+def test_comparator_decides_on_minus_vout_when_swapped(inputs_images, current):
+    # Trip points half a millivolt either side of the output: swap low reads vout > cmp_offset,
+    # swap high reads -vout > -cmp_offset_swap
+    _, values = run_inputs(inputs_images[0], f"+iin={current}")
+    vout = values["vout"]
+    assert abs(vout) > 2e-3
+    below, above = vout - 0.5e-3, vout + 0.5e-3
+    _, values = run_inputs(inputs_images[0], f"+iin={current}", f"+offset={below}", f"+offset_swap={above}")
+    assert (values["cmp_swap0"], values["cmp_swap1"]) == (1, 1)
+    _, values = run_inputs(inputs_images[0], f"+iin={current}", f"+offset={above}", f"+offset_swap={below}")
+    assert (values["cmp_swap0"], values["cmp_swap1"]) == (0, 0)
