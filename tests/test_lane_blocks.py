@@ -12,13 +12,15 @@ from lane_blocks import MeasurementError  # noqa: E402
 FAKE_CELLS = ROOT / "tests" / "cases" / "sar_fake_cells.sp"
 UNIT = 1e-6        # A, one DAC unit of the fake cells
 TRIP = 3e-3        # V, their comparator's trip point
+TRIP_SWAP = 2e-3   # V, the same with its inputs crossed, so cmp_offset_swap is -2 mV
 LEAK = 0.5e-6      # A, leaking out of inp
 
 
-def write_header(folder, unit=UNIT, trip=TRIP, leak=LEAK):
+def write_header(folder, unit=UNIT, trip=TRIP, leak=LEAK, trip_swap=TRIP_SWAP):
     header = folder / "header.spice"
     header.write_text(f"* fake corner\n.param vdd=1.8\n.param fake_unit={unit}\n"
-                      f".param fake_trip={trip}\n.param fake_leak={leak}\n")
+                      f".param fake_trip={trip}\n.param fake_trip_swap={trip_swap}\n"
+                      f".param fake_leak={leak}\n")
     return header
 
 
@@ -66,17 +68,28 @@ def test_comparator_offset(tmp_path, trip):
     assert offset == pytest.approx(trip, abs=10e-6)
 
 
+@pytest.mark.parametrize("trip_swap", [TRIP_SWAP, -2 * TRIP_SWAP])
+def test_comparator_offset_swapped(tmp_path, trip_swap):
+    # Crossed inputs: the decision flips where vout = -trip_swap, whatever the uncrossed trip
+    header = write_header(tmp_path, trip_swap=trip_swap)
+    offset = lane_blocks.comparator_offset(tmp_path, header, FAKE_CELLS, 1.41, swap=True)
+    assert set(offset) == {"cmp_offset_swap"}
+    assert offset["cmp_offset_swap"] == pytest.approx(-trip_swap, abs=10e-6)
+
+
 def test_measure_all(fake):
     values = lane_blocks.measure(*fake)
-    assert set(values) == {"input_cm", "output_cm", "cmp_offset", *lane_blocks.DAC_KEYS}
+    assert set(values) == {"input_cm", "output_cm", "cmp_offset", "cmp_offset_swap", *lane_blocks.DAC_KEYS}
     assert values["cmp_offset"] == pytest.approx(TRIP, abs=10e-6)
+    assert values["cmp_offset_swap"] == pytest.approx(-TRIP_SWAP, abs=10e-6)
 
 
 # BROKEN INPUTS
-def test_trip_point_outside_the_search_fails(tmp_path):
-    header = write_header(tmp_path, trip=40e-3)
+@pytest.mark.parametrize("swap", [False, True])
+def test_trip_point_outside_the_search_fails(tmp_path, swap):
+    header = write_header(tmp_path, trip=40e-3, trip_swap=-40e-3)
     with pytest.raises(MeasurementError):
-        lane_blocks.comparator_offset(tmp_path, header, FAKE_CELLS, 1.41)
+        lane_blocks.comparator_offset(tmp_path, header, FAKE_CELLS, 1.41, swap)
 
 
 def test_missing_cell_fails(tmp_path):

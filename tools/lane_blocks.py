@@ -195,7 +195,7 @@ rout_n drive_n inn {ohms}
 vclk clk_src 0 pulse(0 {{vdd}} 9.95n 100p 100p 9.9n 20n)
 rclk clk_src clk 50
 cbridge cmp 0 5f
-vswap swap 0 0
+vswap swap 0 {swap_level}
 xcmp inp inn clk cmp_en swap cmp vdd 0 strongarm
 
 .control
@@ -204,28 +204,30 @@ save cmp vdd
 let lower = -{span}
 let upper = {span}
 let trial = 0
-let decision = 0
+let above = 0
 let step = 0
 
 * ENDS OF THE RANGE
+* above is 1 when the decision says the input lies above the trip point: cmp high with
+* swap low, cmp low with swap high.
 let const.trial = upper
 alterparam vdiff = $&trial
 reset
 tran 10p 48n 0 20p
-let const.decision = v(cmp)[length(v(cmp)) - 1] gt 0.5*v(vdd)[0]
+let const.above = (v(cmp)[length(v(cmp)) - 1] gt 0.5*v(vdd)[0]) eq {high_reads_above}
 destroy $curplot
-if decision = 0
-  echo "Error: comparator reads 0 at the top of its search range"
+if above = 0
+  echo "Error: comparator reads below at the top of its search range"
   quit 1
 end
 let const.trial = lower
 alterparam vdiff = $&trial
 reset
 tran 10p 48n 0 20p
-let const.decision = v(cmp)[length(v(cmp)) - 1] gt 0.5*v(vdd)[0]
+let const.above = (v(cmp)[length(v(cmp)) - 1] gt 0.5*v(vdd)[0]) eq {high_reads_above}
 destroy $curplot
-if decision = 1
-  echo "Error: comparator reads 1 at the bottom of its search range"
+if above = 1
+  echo "Error: comparator reads above at the bottom of its search range"
   quit 1
 end
 
@@ -237,9 +239,9 @@ while step < {steps}
   alterparam vdiff = $&trial
   reset
   tran 10p 48n 0 20p
-  let const.decision = v(cmp)[length(v(cmp)) - 1] gt 0.5*v(vdd)[0]
+  let const.above = (v(cmp)[length(v(cmp)) - 1] gt 0.5*v(vdd)[0]) eq {high_reads_above}
   destroy $curplot
-  if decision
+  if above
     let const.upper = trial
   else
     let const.lower = trial
@@ -247,34 +249,39 @@ while step < {steps}
   let const.step = step + 1
 end
 
-let cmp_offset = (lower + upper)/2
+let {key} = (lower + upper)/2
 let search_steps = step
-print cmp_offset search_steps
+print {key} search_steps
 .endc
 """
 
 
-def comparator_offset(run_dir, header, netlist, output_cm):
-    """Trip point of the comparator on v(outp) - v(outn) at the given common mode, V."""
+def comparator_offset(run_dir, header, netlist, output_cm, swap=False):
+    """Trip point of the comparator on v(outp) - v(outn) at the given common mode, V: with
+    swap high, where its decision on the crossed inputs flips (cmp_offset_swap)."""
+    key = "cmp_offset_swap" if swap else "cmp_offset"
     body = COMP_BENCH.format(output_cm=output_cm, ohms=SOURCE_OHMS, span=SEARCH_SPAN,
-                             steps=SEARCH_STEPS)
-    text = deck_text("* Comparator trip point at the lane's output common mode", header, netlist,
-                     body)
-    values = run_deck(run_dir, "comp_offset", text, ["cmp_offset", "search_steps"])
+                             steps=SEARCH_STEPS, key=key, swap_level="{vdd}" if swap else "0",
+                             high_reads_above=0 if swap else 1)
+    title = "* Comparator trip point at the lane's output common mode" + (", inputs swapped" if swap else "")
+    name = "comp_offset_swap" if swap else "comp_offset"
+    values = run_deck(run_dir, name, deck_text(title, header, netlist, body), [key, "search_steps"])
     if values.pop("search_steps") != SEARCH_STEPS:
-        raise MeasurementError("comp_offset: the bisection did not run all its steps")
+        raise MeasurementError(f"{name}: the bisection did not run all its steps")
     return values
 
 
 # ALL BLOCKS
 def measure(run_dir, header, netlist, top=TOP, levels=None):
-    """Lane levels, DAC currents and comparator offset through the transistors. A caller that
-    has already found the lane's input and output common modes passes them as levels."""
+    """Lane levels, DAC currents and both comparator trip points through the transistors. A
+    caller that has already found the lane's input and output common modes passes them as
+    levels."""
     if levels is None:
         levels = lane_levels(run_dir, header, netlist, top)
     values = dict(levels)
     values.update(dac_steps(dac_currents(run_dir, header, netlist, levels["input_cm"])))
-    values.update(comparator_offset(run_dir, header, netlist, levels["output_cm"]))
+    for swap in (False, True):
+        values.update(comparator_offset(run_dir, header, netlist, levels["output_cm"], swap))
     return values
 
 

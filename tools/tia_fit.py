@@ -15,7 +15,7 @@ KEYS = ["rf", "c_in", "c_mid", "c_out", "c_in_mid", "c_mid_out", "c_comp", "r_ze
         "s1_gm1", "s1_gm3", "s1_gm5", "s1_gm7", "s1_gm9", "s1_g1", "s1_g3", "s1_g5", "s1_g7", "s1_g9",
         "s2_gm1", "s2_gm3", "s2_gm5", "s2_gm7", "s2_gm9", "s2_g1", "s2_g3", "s2_g5", "s2_g7", "s2_g9",
         "vos", "dac_zero", "dac_bit0", "dac_bit1", "dac_bit2", "dac_bit3", "dac_bit4", "dac_bit5",
-        "cmp_offset"]
+        "cmp_offset", "cmp_offset_swap"]
 
 # Fit spans: three times each stage input's peak in the transistors' 100 MHz run, and never more
 # than 150 mV at stage 2, whose pair leaves square law beyond that.
@@ -55,6 +55,7 @@ LANE_PINS = """vdd vdd 0 {vdd}
 vclk clkd 0 0
 rclk clkd clk 50
 ven cmp_en 0 0
+vsw swap 0 0
 vt5 trim5 0 {vdd}
 vt4 trim4 0 0
 vt3 trim3 0 0
@@ -63,7 +64,7 @@ vt1 trim1 0 0
 vt0 trim0 0 0
 cpdp inp 0 200f
 cpdn inn 0 200f
-xdut inp inn outp outn clk cmp_en trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 grunion_rx"""
+xdut inp inn outp outn clk cmp_en swap trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 grunion_rx"""
 
 MID_P, MID_N = "xdut.xlane.xcore.midp", "xdut.xlane.xcore.midn"
 OP_NODES = {
@@ -308,7 +309,7 @@ def extract(folder, header, netlist):
     capacitances = node_capacitances(response, values)
     fit_rms = capacitances.pop("fit_rms")
     values.update(capacitances)
-    for key in [*lane_blocks.DAC_KEYS, "cmp_offset"]:
+    for key in [*lane_blocks.DAC_KEYS, "cmp_offset", "cmp_offset_swap"]:
         values[key] = blocks[key]
 
     # The lane's output at the reset code, less what the DAC's imbalance explains, is the

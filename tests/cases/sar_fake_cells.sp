@@ -1,5 +1,5 @@
 * Ideal stand-ins for the lane's cells, with known levels, DAC currents and trip point
-* The header sets fake_unit (A), fake_trip (V) and fake_leak (A).
+* The header sets fake_unit (A), fake_trip and fake_trip_swap (V) and fake_leak (A).
 
 * CORE
 * Both inputs and outputs held at known, slightly unequal levels
@@ -48,9 +48,11 @@ ileak inp vss {fake_leak}
 .ends trim_dac
 
 * COMPARATOR
-* Reads 1 when inp is more than fake_trip above inn, whatever the clock
+* Reads 1 when inp is more than fake_trip above inn, whatever the clock. With swap high the
+* inputs cross: it reads 1 when inn is more than fake_trip_swap above inp.
 .subckt strongarm inp inn clk cmp_en swap cmp vdd vss
-bcmp cmp vss v = (v(inp) - v(inn) > {fake_trip}) ? v(vdd) : 0
+bcmp cmp vss v = (v(swap) > v(vdd)/2) ? ((v(inn) - v(inp) > {fake_trip_swap}) ? v(vdd) : 0)
++ : ((v(inp) - v(inn) > {fake_trip}) ? v(vdd) : 0)
 rclk clk vss 1meg
 ren cmp_en vss 1meg
 rswap swap vss 1meg
