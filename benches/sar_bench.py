@@ -115,17 +115,22 @@ def run_icarus(run_dir, name, sources, plusargs=(), parameters=(), flags=()):
     return text
 
 
-def run_sar(run_dir, coefficients, logic=(SAR,), flags=()):
+def run_sar(run_dir, coefficients, logic=(SAR,), flags=(), step_ps=STEP_PS):
+    """Cases run, failed checks and cases with a failed check."""
     for source in (BENCH, MODEL, *logic):
         if not Path(source).is_file():
             raise BenchError(f"missing {source}")
     text = run_icarus(run_dir, "sar_cal_tb", [BENCH, *logic, MODEL],
                       plusargs=[f"+coefficients={coefficients}"],
-                      parameters=[("STEP_PS", STEP_PS)], flags=flags)
+                      parameters=[("STEP_PS", step_ps)], flags=flags)
     cases = read_count("sar_cal_tb", text, "cases")
     if cases < 1:
         raise BenchError("sar_cal_tb: no case ran")
-    return cases, read_count("sar_cal_tb", text, "failures")
+    failures = read_count("sar_cal_tb", text, "failures")
+    failed_cases = read_count("sar_cal_tb", text, "failed_cases")
+    if failed_cases > cases or (failures == 0) != (failed_cases == 0):
+        raise BenchError(f"sar_cal_tb: {failures} failures in {failed_cases} of {cases} cases")
+    return cases, failures, failed_cases
 
 
 def run_reset(run_dir):
@@ -144,7 +149,7 @@ def transistor_bench():
         coefficients = run_dir / "coefficients.txt"
         tia_fit.write_coefficients(coefficients, extraction["values"],
                                    "grunion_rx_model coefficients at tt, written by benches/sar_bench.py")
-        _, failures = run_sar(run_dir, coefficients)
+        cases, failures, failed_cases = run_sar(run_dir, coefficients)
         unknowns = run_reset(run_dir)
         dnl = worst_dnl(measured)
     except (lane_blocks.MeasurementError, BenchError, ValueError) as error:
@@ -152,11 +157,14 @@ def transistor_bench():
         return 1
 
     print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"failed_cases = {failed_cases}")
     print(f"reset_unknowns = {unknowns}")
     for key in lane_blocks.DAC_KEYS:
         print(f"{key}_ua = {measured[key] * 1e6:.5f}")
     print(f"dac_dnl_lsb = {dnl:.4f}")
     print(f"cmp_offset_mv = {measured['cmp_offset'] * 1e3:.4f}")
+    print(f"cmp_offset_swap_mv = {measured['cmp_offset_swap'] * 1e3:.4f}")
     print(f"input_cm_v = {measured['input_cm']:.4f}")
     print(f"output_cm_v = {measured['output_cm']:.4f}")
     return 0
@@ -171,11 +179,12 @@ def gate_bench(netlist, coefficients, run_dir):
             raise BenchError(f"{coefficients}: no {', '.join(missing)}")
         models = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
         logic = [Path(netlist).resolve(), *[models / name for name in CELL_MODELS]]
-        cases, failures = run_sar(run_dir, Path(coefficients).resolve(), logic, GATE_DEFINES)
+        cases, failures, failed_cases = run_sar(run_dir, Path(coefficients).resolve(), logic, GATE_DEFINES)
     except BenchError as error:
         print(f"sar_bench: {error}", file=sys.stderr)
         return 1
     print(f"gate_cases = {cases}")
+    print(f"gate_failed_cases = {failed_cases}")
     print(f"gate_failures = {failures}")
     return 0
 

@@ -14,10 +14,10 @@ set_load 0.01 [all_outputs]
 set_input_delay -max 4 -clock clk [get_ports cmp]
 set_input_delay -min 0 -clock clk [get_ports cmp]
 
-# TRIM AND ENABLE
-# trim and cmp_en leave on the falling edge and must settle before the next
-# rising edge. The DAC and TIA keep 6 ns of the low half-period, about nine
-# time constants at the slow corner.
+# TRIM, ENABLE AND SWAP
+# trim, cmp_en, swap and done leave on the falling edge and must settle before
+# the next rising edge. The DAC and TIA keep 6 ns of the low half-period, about
+# nine time constants at the slow corner.
 set_output_delay -max 6 -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]
 
@@ -27,6 +27,13 @@ set_output_delay -min 0 -clock clk [all_outputs]
 # release itself. The path keeps a bound of one period.
 set_max_delay $clk_period -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# SEARCH MODE
+# cal_swap is static. It is set before rst_n rises and only matters at the 40th
+# falling edge after release, so it is bounded like rst_n and has no hold check,
+# because it never changes near a clock edge.
+set_max_delay $clk_period -ignore_clock_latency -from [get_ports cal_swap]
+set_false_path -hold -from [get_ports cal_swap]
 
 # DERATE
 set_timing_derate -early 0.95

@@ -82,9 +82,10 @@ ODB=$RESULTS/6_final.odb ANTENNA_FILE=$WORK/antenna.txt \
 python3 "$ROOT/benches/sar_bench.py" --netlist "$NETLIST" \
   --coefficients "$ROOT/tests/cases/model_tt.coef" --folder "$WORK" > "$WORK/gate.log" 2>&1 \
   || fail "gate-level SAR bench failed" "$WORK/gate.log"
-GATE_LINE=$(grep -E '^gate_failures = [0-9]+$' "$WORK/gate.log" || true)
-[ "$(printf '%s' "$GATE_LINE" | grep -c .)" = 1 ] \
-  || fail "gate-level SAR bench printed no single gate_failures line" "$WORK/gate.log"
+GATE_LINES=$(grep -E '^gate_(cases|failed_cases|failures) = [0-9]+$' "$WORK/gate.log" || true)
+[ "$(printf '%s\n' "$GATE_LINES" | cut -d' ' -f1 | sort -u | wc -l)" = 3 ] \
+  && [ "$(printf '%s\n' "$GATE_LINES" | grep -c .)" = 3 ] \
+  || fail "gate-level SAR bench did not print its cases and failures once each" "$WORK/gate.log"
 
 # FIGURES
 FIGURES=$(python3 "$FLOW_DIR/flow_figures.py" \
@@ -92,4 +93,4 @@ FIGURES=$(python3 "$FLOW_DIR/flow_figures.py" \
   --antenna "$WORK/antenna.txt" --antenna-log "$WORK/antenna.log" \
   "$WORK/slack_slow.txt" "$WORK/slack_fast.txt") || fail "figures could not be read"
 echo "$FIGURES"
-echo "$GATE_LINE"
+echo "$GATE_LINES"

@@ -171,10 +171,7 @@ module grunion_rx_model #(
 
   // UNKNOWN INPUTS
   // An unknown level would otherwise read as 0 (a trim of X counts as code 0), so the model stops.
-  function bit finite(input real value);
-    finite = value == value && value - value == 0.0;
-  endfunction
-
+  // iin - iin is 0 for a finite current and NaN for NaN or infinity.
   task check_logic_inputs;
     if ($isunknown(clk))    $fatal(1, "grunion_rx_model: clk is unknown (%b) at %0t", clk, $time);
     if ($isunknown(cmp_en)) $fatal(1, "grunion_rx_model: cmp_en is unknown (%b) at %0t", cmp_en, $time);
@@ -182,8 +179,8 @@ module grunion_rx_model #(
     if ($isunknown(trim))   $fatal(1, "grunion_rx_model: trim is unknown (%b) at %0t", trim, $time);
   endtask
 
-  task check_iin;
-    if (!finite(iin)) $fatal(1, "grunion_rx_model: iin is not a finite number (%g) at %0t", iin, $time);
+  task stop_on_iin;
+    $fatal(1, "grunion_rx_model: iin is not a finite number (%g) at %0t", iin, $time);
   endtask
 
   always @(clk or cmp_en or swap or trim)
@@ -308,7 +305,7 @@ module grunion_rx_model #(
     #0;
     running = 1;
     check_logic_inputs();
-    check_iin();
+    if (!(iin - iin == 0.0)) stop_on_iin();
     i_photo = 2.0 * iin + dac_current(trim);
     for (iteration = 0; iteration < 50; iteration++) begin
       node_currents();
@@ -330,7 +327,7 @@ module grunion_rx_model #(
       vo_next = 2.0 * vo - vo_old;  vc_next = 2.0 * vc - vc_old;
       vi_old = vi;  vm_old = vm;  vo_old = vo;  vc_old = vc;
       vi = vi_next;  vm = vm_next;  vo = vo_next;  vc = vc_next;
-      check_iin();
+      if (!(iin - iin == 0.0)) stop_on_iin();
       i_photo = 2.0 * iin + dac_current(trim);
       for (iteration = 0; iteration < 20; iteration++) begin
         node_currents();

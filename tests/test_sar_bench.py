@@ -15,9 +15,11 @@ from sar_bench import BenchError  # noqa: E402
 
 NOMINAL = ROOT / "tests" / "cases" / "model_nominal.coef"
 
-LOGIC_FAULT = ROOT / "tests" / "faults" / "sar_five_decisions.patch"
+FAULTS = ROOT / "tests" / "faults"
 FAST_STEP_PS = 1000  # the model's results at 1 ns match those at 100 ps for these cases
 UNITS = [1, 2, 4, 8, 16, 32]
+CASES = 100          # the testbench's calibrations, the last SWAP_CASES of them with cal_swap high
+SWAP_CASES = 50
 
 
 def binary_steps(unit=0.3e-6, units=UNITS):
@@ -27,7 +29,7 @@ def binary_steps(unit=0.3e-6, units=UNITS):
 
 
 def measured_values():
-    return {**binary_steps(), "cmp_offset": 1e-4}
+    return {**binary_steps(), "cmp_offset": 1e-4, "cmp_offset_swap": -1e-4}
 
 
 # COEFFICIENT FILES
@@ -129,10 +131,7 @@ def coefficient_file(folder):
 
 
 def run_sar(folder, coefficients, sar=sar_bench.SAR):
-    text = sar_bench.run_icarus(folder, "sar_cal_tb", [sar_bench.BENCH, sar, sar_bench.MODEL],
-                                plusargs=[f"+coefficients={coefficients}"],
-                                parameters=[("STEP_PS", FAST_STEP_PS)])
-    return sar_bench.read_count("tb", text, "cases"), sar_bench.read_count("tb", text, "failures")
+    return sar_bench.run_sar(folder, coefficients, logic=(sar,), step_ps=FAST_STEP_PS)
 
 
 def test_gate_mode_refuses_a_short_coefficient_file(tmp_path):
@@ -144,22 +143,44 @@ def test_gate_mode_refuses_a_short_coefficient_file(tmp_path):
     assert result.returncode != 0 and "gate_failures" not in result.stdout
 
 
-def faulted_sar(folder):
+def faulted_sar(folder, patch):
     copy = folder / "faulted"
     (copy / "rtl").mkdir(parents=True)
     shutil.copy(sar_bench.SAR, copy / "rtl")
-    subprocess.run(["patch", "-p1", "-i", str(LOGIC_FAULT)], cwd=copy, check=True,
+    subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=copy, check=True,
                    capture_output=True)
     return copy / "rtl" / "sar_cal.sv"
 
 
+def slipped_sar(folder, old, new):
+    sar = folder / "sar_cal.sv"
+    text = sar_bench.SAR.read_text()
+    assert text.count(old) == 1
+    sar.write_text(text.replace(old, new))
+    return sar
+
+
 def test_sar_bench_passes_the_design(tmp_path):
-    assert run_sar(tmp_path, coefficient_file(tmp_path)) == (48, 0)
+    assert run_sar(tmp_path, coefficient_file(tmp_path)) == (CASES, 0, 0)
 
 
-def test_sar_bench_counts_a_logic_slip(tmp_path):
-    cases, failures = run_sar(tmp_path, coefficient_file(tmp_path), faulted_sar(tmp_path))
-    assert cases == 48 and failures >= cases
+def test_sar_bench_fails_every_case_of_five_decisions(tmp_path):
+    sar = faulted_sar(tmp_path, "sar_five_decisions.patch")
+    cases, failures, failed_cases = run_sar(tmp_path, coefficient_file(tmp_path), sar)
+    assert cases == CASES and failed_cases == CASES and failures >= CASES
+
+
+def test_sar_bench_fails_every_swap_case_of_an_uninverted_decision(tmp_path):
+    sar = faulted_sar(tmp_path, "sar_swap_uninverted.patch")
+    cases, failures, failed_cases = run_sar(tmp_path, coefficient_file(tmp_path), sar)
+    assert cases == CASES and failed_cases == SWAP_CASES and failures >= SWAP_CASES
+
+
+def test_sar_bench_sees_a_mean_without_rounding(tmp_path):
+    # (a + b) >> 1 is half a code low whenever a + b is odd
+    sar = slipped_sar(tmp_path, "7'(kept) + 7'd1) >> 1", "7'(kept)) >> 1")
+    _, failures, failed_cases = run_sar(tmp_path, coefficient_file(tmp_path), sar)
+    assert 0 < failed_cases <= SWAP_CASES and failures >= failed_cases
 
 
 def test_sar_bench_fails_without_a_key(tmp_path):
@@ -179,11 +200,9 @@ def test_reset_test_passes_the_design(tmp_path):
     assert sar_bench.run_reset(tmp_path) == 0
 
 
-def test_reset_test_counts_an_unreset_flop(tmp_path):
-    sar = tmp_path / "sar_cal.sv"
-    text = sar_bench.SAR.read_text()
-    assert "      done   <= 1'b0;\n" in text
-    sar.write_text(text.replace("      done   <= 1'b0;\n", ""))
+@pytest.mark.parametrize("line", ["      done   <= 1'b0;\n", "      swap   <= 1'b0;\n"])
+def test_reset_test_counts_an_unreset_flop(tmp_path, line):
+    sar = slipped_sar(tmp_path, line, "")
     result = sar_bench.run_icarus(tmp_path, "sar_cal_reset_tb", [sar_bench.RESET_BENCH, sar])
     assert sar_bench.read_count("tb", result, "reset_unknowns") > 100
 
