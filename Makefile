@@ -41,6 +41,24 @@ extract: layout
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/tia_core.gds doc/tia_core_layout.png
 
+# MODEL EYE AGAINST ITS TIME STEP
+# The model in a chip-style testbench with sar_cal at each step, PRBS7 at 500 Mb/s and 40 uA,
+# judged from the pattern's second period on.
+EYE_STEPS ?= 10 50 100
+EYE_SOURCES := model/grunion_rx_eye_tb.sv model/grunion_rx_model.sv rtl/sar_cal.sv
+
+.PHONY: eye
+eye:
+	@mkdir -p build/eye
+	@for step in $(EYE_STEPS); do \
+		iverilog -g2012 -Pgrunion_rx_eye_tb.STEP_PS=$$step -o build/eye/eye_$$step.vvp $(EYE_SOURCES) \
+		&& vvp -n build/eye/eye_$$step.vvp +coefficients=tests/cases/model_tt.coef \
+			+wave=build/eye/wave_$$step.txt > build/eye/run_$$step.log \
+		&& $(PYTHON) tools/eye_opening.py build/eye/wave_$$step.txt --first-bit 127 \
+			> build/eye/eye_$$step.txt || exit 1; \
+		echo "STEP_PS = $$step: $$(tr '\n' ' ' < build/eye/eye_$$step.txt)"; \
+	done
+
 # WHOLE LANE AT ONE CORNER
 chain: all
 	$(SIGNOFF) sim signoff/grunion.toml chain --corner $(CORNER)
