@@ -22,10 +22,11 @@ TIMEOUT = 600  # s, one Icarus compile or run
 CELL_MODELS = ["primitives.v", "sky130_fd_sc_hd.v"]
 GATE_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#0.1"]
 
-# The 48 calibrations took 70 s in Icarus at a 50 ps step and 39 s at 100 ps, and the model's
-# own 10 ps would take minutes. Each decision comes 10 ns after its code and the loop settles
-# in a few ns; runs at 50 ps and 1 ns ended on the same codes as at 100 ps.
-STEP_PS = 100
+# The 100 calibrations took 198 s in Icarus at a 100 ps step and 75 s at 250 ps, and the
+# model's own 10 ps would take many minutes. Each decision comes 10 ns after its code and the
+# loop settles in a few ns. Runs at 100 ps, 250 ps and 1 ns printed the same codes and the same
+# residuals to the microvolt.
+STEP_PS = 250
 
 COUNT = r"^{key} = (-?\d+)\s*$"
 TROUBLE = re.compile(r"^\s*(fatal|error)", re.I | re.M)
