@@ -195,13 +195,16 @@ polynomial is a current into its output node and its output-related one a conduc
 ninth order, so each harmonic is filtered by its own node. Rf is held once, as the crossed branch between the
 output and the input. The node capacitances, the two pair gate-drain bridges, Cc and Rz make up the linear
 network, and the untrimmed offset enters at the stage 1 input ahead of the polynomials. The trim DAC adds one
-current per set bit, and the comparator decides on the rising clock edge at its own trip offset.
+current per set bit. The comparator decides on the rising clock edge: on vout against cmp_offset with swap
+low, and on -vout against -cmp_offset_swap with swap high, where cmp_offset_swap is the output at which its
+decision flips with the inputs crossed.
 
 | port | type | meaning |
 |---|---|---|
 | iin | input real, A | photodiode current into inp and out of inn |
 | clk | input logic | calibration clock |
 | cmp_en | input logic | comparator enable |
+| swap | input logic | comparator inputs crossed |
 | trim[5:0] | input logic | trim code |
 | vout | output real, V | outp less outn |
 | cmp | output logic | comparator decision, 0 while cmp_en is low |
@@ -209,39 +212,107 @@ current per set bit, and the comparator decides on the rising clock edge at its 
 The model integrates with the trapezoidal rule on all four states at a fixed step (parameter STEP_PS, 10 ps
 by default) under `timescale 1ps/1fs`, with a Newton step for the polynomials. It reads iin once a step, at
 the step's end, so a source should change it between steps. It stops with $fatal when its coefficient file
-is missing or has a garbled, unknown or missing key. To use it in a chip simulation:
+is missing or has a garbled, unknown or missing key, and when an input is unknown or not a number:
+
+- clk, cmp_en, swap or trim unknown (x or z) at the operating point or at any change after it,
+- iin NaN or infinite at any step, or left unconnected (it then reads NaN).
+
+The message names the input. A real port cannot carry x, so an unknown logic value converted to a real in
+the chip's own testbench arrives as 0 A and cannot be seen. sar_cal's flops take their reset state only on
+the first falling clock edge, so a chip testbench that wires sar_cal straight to the model stops at time 0.
+It must hold cmp_en and swap low and trim at 32 while rst_n is low, as model/grunion_rx_eye_tb.sv does.
+To use the model in a chip simulation:
 
 ```
 iverilog -g2012 model/grunion_rx_model.sv your_bench.sv
-vvp -n a.out +coefficients=spec/model/ss_hot/coefficients.txt
+vvp -n a.out +coefficients=build/signoff/grunion.sim.model/spec/model/ss_hot/coefficients.txt
 ```
 
-The coefficient file is written by the model bench at the corner it is run at
-(`signoff sim signoff/grunion.toml model --corner ss_hot` leaves it in spec/model/ss_hot/), and
-tests/cases/model_tt.coef is one from tt. Its keys are the reals at the top of the model. The bench sweeps
+The coefficient file is written by the model bench at the corner it is run at. `signoff sim
+signoff/grunion.toml model --corner C` leaves it as build/signoff/grunion.sim.model/spec/model/C/coefficients.txt,
+and tests/cases/model_tt.coef is one from tt. Its keys are the reals at the top of the model. The bench sweeps
 each stage's schematic at the extracted lane's bias, once loaded and once with its outputs held, fits odd
 polynomials over three times each stage input's swing in the transistors' 100 MHz run (150 mV at most at stage
 2), fits the five capacitances to the extracted lane's AC node voltages from 20 MHz to 1 GHz, and takes the
-DAC steps and the comparator offset from their block benches. Before HD3 is compared it checks the model's
-vi/vo and vm/vo at 100 and 300 MHz against the lane's AC run (own row model_node_ratios).
+DAC steps and both comparator trip points from their block benches. The DAC steps are measured, so the halved
+LSB reaches the model through them. Before HD3 is compared it checks the model's vi/vo and vm/vo at 100 and
+300 MHz against the lane's AC run (own row model_node_ratios).
+
+### Time step
+
+A larger STEP_PS runs faster and costs a little accuracy. `make eye` measures that in a chip-style testbench
+(model/grunion_rx_eye_tb.sv): sar_cal calibrates the model in swap mode, then two periods of PRBS7 at
+500 Mb/s and 40 uA peak with 100 ps edges follow, and tools/eye_opening.py finds the widest vertical eye
+opening over the second period (128 bits) at any sampling instant on the step grid. The run below is `make
+eye` at commit 05a665a with tests/cases/model_tt.coef, on this machine with other jobs running beside it.
+
+| STEP_PS | eye opening | against 10 ps | sampling instant after the bit starts | run time, 1.71 us simulated |
+|---|---|---|---|---|
+| 10 ps | 252.69 mV | | 1380 ps | 39 s |
+| 50 ps | 252.28 mV | -0.41 mV (-0.16%) | 1400 ps | 9.8 s |
+| 100 ps | 252.18 mV | -0.51 mV (-0.20%) | 1400 ps | 4.6 s |
+
+Each run calibrated to code 31. Part of the difference is the coarser grid of sampling instants. A step of
+50 ps or 100 ps is enough for eye and bit-error studies at this rate, while the model bench keeps 10 ps for
+its harmonics, which sit 55 dB below the fundamental.
 
 ## Logic
 
-sar_cal (rtl/sar_cal.sv) has three checks beside the lane's own:
+sar_cal (rtl/sar_cal.sv) searches the trim code once after rst_n rises, and moves trim, cmp_en, swap and done
+only on the falling clock edge, while the comparator is in reset. With cal_swap low it runs one 6-bit search
+and keeps a bit while cmp is 1. With cal_swap high it runs two. The first is the same search (code a). Then
+trim returns to 32 and swap crosses the comparator inputs, so the comparator decides on -vout, and the second
+search keeps a bit while cmp is 0 (code b). The comparator's own offset moves the two trip points in opposite
+directions, so the final code (a + b + 1) >> 1 cancels it. Both searches end on the floor of their trip
+point, and the final code lies within one code of the code nearest the mean trip point, which leaves up to
+one LSB of quantisation (0.47 mV at the output at tt, from the 29.8 mV trim span that the SAR bench finds on
+the model). cal_swap is static and is set before rst_n rises.
 
-- The SAR bench (benches/sar_bench.py, rtl/sar_cal_tb.sv) measures the DAC step of each bit and the
-  comparator's offset through the transistors at tt, extracts the model there, and runs 48 calibrations of
-  sar_cal around the model in Icarus: untrimmed offsets across the trim range and beyond it in both signs,
-  comparator offsets of both signs, DAC steps from half to one and a half times the measured ones, single
-  bits mismatched, and resets in the wait and in the middle of a search. Each must end within one code of the
-  best code, raise cmp_en on the 34th falling edge after release and done on the 40th, and hold its code.
-- The reset test (rtl/sar_cal_reset_tb.sv) resets sar_cal alone at power-up with its inputs unknown, and
-  again in the wait, in the search, on a falling edge and after done, and counts every unknown output.
+| falling edge after rst_n rises | cal_swap low | cal_swap high |
+|---|---|---|
+| 1, 2 | reset synchroniser | reset synchroniser |
+| 34 | cmp_en rises | cmp_en rises |
+| 35 to 40 | six decisions | six decisions, code a |
+| 40 | cmp_en falls, done rises | cmp_en falls, trim returns to 32, swap rises |
+| 41 to 43 | | swap wait, trim 32 |
+| 44 | | cmp_en rises |
+| 45 to 50 | | six decisions with the decision inverted, code b |
+| 50 | | cmp_en and swap fall, trim takes (a + b + 1) >> 1, done rises |
+
+With a 20 ns clock, done rises about 800 ns after rst_n in the single search and 1 us in the swap search.
+
+sar_cal has three checks beside the lane's own:
+
+- The SAR bench (benches/sar_bench.py, rtl/sar_cal_tb.sv) measures the DAC step of each bit and both
+  comparator trip points through the transistors at tt, extracts the model there, and runs 100 calibrations
+  of sar_cal around the model in Icarus at a 250 ps step, 50 with each value of cal_swap. The single-search
+  cases are those of the first cut with two more at comparator offsets of +10 and -10 mV. The swap-search
+  cases cover untrimmed offsets across the trim range and beyond it, comparator offsets of both signs up to
+  10 mV with both trip points inside the range, five cases with one or both trip points beyond it, a
+  comparator offset that the swap leaves at 0.2 mV, DAC steps from half to one and a half times the measured
+  ones and single bits mismatched (each with a comparator offset), and resets in the first search, the swap
+  wait, the second search, on a falling edge and as done rises.
+- The reset test (rtl/sar_cal_reset_tb.sv) resets sar_cal alone at power-up with every input unknown,
+  cal_swap included, and again in the wait, in the first search, on a falling edge, in the swap wait, in the
+  second search and after done, with each value of cal_swap, and counts every unknown output.
 - flow/sar_cal.sh takes sar_cal through the kit's stock OpenROAD flow on sky130hd ($FLOW_HOME) with a 20 ns
   clock and a 5% derate, times the routed block at ss_100C_1v60 and ff_n40C_1v95 from its SPEF, counts the
   routing DRC and antenna violations, and runs the SAR bench's cases again on the routed netlist with the
-  kit's cell models and tests/cases/model_tt.coef. The kit's fast Liberty stops at 1.95 V while the supply
+  kit's cell models and tests/cases/model_tt.coef. cal_swap is bounded like rst_n, by one period with no
+  hold check, because it only changes in reset. The kit's fast Liberty stops at 1.95 V while the supply
   reaches 1.98 V, so the fast corner is timed 30 mV below the top of the supply. No timing at 1.98 V was run.
+
+In every case the SAR bench checks the edges in the table, that swap stays low with cal_swap low, that no
+output moves while clk is high, the number of decisions, and that the code is held after done. It judges each
+search against its own trip point, a code within one of the best or, for a trip point beyond the range, the
+end of the range. In the swap search the final code must be the rounded mean of the two searches' codes, read
+from the last trial and decision of each, and when neither search is clipped it must lie within one code of
+the best code for the mean trip point. With a non-monotonic DAC a final output within one mean step of the
+best output also passes.
+
+Two planted logic faults are caught by the SAR bench: a search that stops one decision early
+(sar_five_decisions) fails every case, and a second search whose decision is left uninverted
+(sar_swap_uninverted) fails every swap-search case.
 
 ## Commands
 

@@ -147,3 +147,28 @@ process, and ABC waited on the pipe from Yosys, both idle, until the run was sto
 TMPDIR name is long, and under a sign-off run folder ours was about 60 characters. flow/sar_cal.sh now points
 TMPDIR at a short link in /tmp to the run's own tmp folder, so the files still stay in the run, and the same
 `signoff sim` finished in about two minutes.
+
+## Planted five-decision fault no longer applied
+After sar_cal gained the swap search, tests/test_sar_bench.py failed because the five-decision fault's patch
+no longer applied to the new sar_cal.sv, which sign-off would have counted as a fault not caught. The patch
+was made again against the new file with the same slip (each search ends when the trial reaches bit 1), and
+its note now says what that does in each mode.
+
+## Model extraction deck without the swap port
+When the comparator gained its swap port, the lane deck of the model extraction (LANE_PINS in
+tools/tia_fit.py) still placed grunion_rx with the old port list, so the model bench could not have run.
+This was found by reading the deck, not by a failed run. The deck now ties swap low, and a run of the model
+bench at tt passed afterwards.
+
+## SAR bench past its time limit
+With 100 calibrations, half of them with two searches, the SAR bench's Icarus run took 198 s at the model's
+100 ps step, and the whole bench at tt took 5 min 21 s, longer than the 5 minutes it was given in grunion.toml. At 250 ps the
+same run takes 75 s and prints the same codes and residuals to the microvolt, as it does at 1 ns, because each
+decision comes 10 ns after its code and the loop settles in a few ns. The bench now runs at 250 ps, and its
+limit is 10 minutes.
+
+## Chip testbench stopped at time 0
+Once the model stops on an unknown input, a testbench that wired sar_cal straight to the model stopped at
+time 0 with cmp_en unknown. sar_cal's flops take their reset state only on the first falling clock edge, so
+its outputs are unknown until then. The eye testbench holds cmp_en and swap low and trim at 32 while rst_n is
+low, and the README says a chip testbench must do the same.
