@@ -228,9 +228,9 @@ iverilog -g2012 model/grunion_rx_model.sv your_bench.sv
 vvp -n a.out +coefficients=build/signoff/grunion.sim.model/spec/model/ss_hot/coefficients.txt
 ```
 
-The coefficient file is written by the model bench at the corner it is run at. `signoff sim
-signoff/grunion.toml model --corner C` leaves it as build/signoff/grunion.sim.model/spec/model/C/coefficients.txt,
-and tests/cases/model_tt.coef is one from tt. Its keys are the reals at the top of the model. The bench sweeps
+The coefficient file is written by the model bench at the corner it is run at.
+`signoff sim signoff/grunion.toml model --corner C` leaves it as coefficients.txt in the folder
+build/signoff/grunion.sim.model/spec/model/C/, and tests/cases/model_tt.coef is one from tt. Its keys are the reals at the top of the model. The bench sweeps
 each stage's schematic at the extracted lane's bias, once loaded and once with its outputs held, fits odd
 polynomials over three times each stage input's swing in the transistors' 100 MHz run (150 mV at most at stage
 2), fits the five capacitances to the extracted lane's AC node voltages from 20 MHz to 1 GHz, and takes the

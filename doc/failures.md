@@ -162,10 +162,10 @@ bench at tt passed afterwards.
 
 ## SAR bench past its time limit
 With 100 calibrations, half of them with two searches, the SAR bench's Icarus run took 198 s at the model's
-100 ps step, and the whole bench at tt took 5 min 21 s, longer than the 5 minutes it was given in grunion.toml. At 250 ps the
-same run takes 75 s and prints the same codes and residuals to the microvolt, as it does at 1 ns, because each
-decision comes 10 ns after its code and the loop settles in a few ns. The bench now runs at 250 ps, and its
-limit is 10 minutes.
+100 ps step, and the whole bench at tt took 5 min 21 s, longer than the 5 minutes it was given in
+grunion.toml. At 250 ps the same run takes 75 s and prints the same codes and residuals to the microvolt, as
+it does at 1 ns, because each decision comes 10 ns after its code and the loop settles in a few ns. The bench
+now runs at 250 ps, and its limit is 10 minutes.
 
 ## Chip testbench stopped at time 0
 Once the model stops on an unknown input, a testbench that wired sar_cal straight to the model stopped at
