@@ -9,8 +9,8 @@ module sar_cal_tb;
   localparam int ENABLE_EDGE = 34;      // falling edges from release: two synchroniser flops, 32 waited
   localparam int DECISIONS   = 6;
   localparam int DONE_EDGE   = ENABLE_EDGE + DECISIONS;
-  localparam int SWAP_EDGE   = DONE_EDGE;             // swap search: the first search ends here
-  localparam int SWAP_ENABLE = SWAP_EDGE + 4;         // and the second starts after the swap wait
+  localparam int SWAP_EDGE   = DONE_EDGE;  // swap search: the first search ends here
+  localparam int SWAP_ENABLE = SWAP_EDGE + 4;  // and the second starts after the swap wait
   localparam int SWAP_DONE   = SWAP_ENABLE + DECISIONS;
   localparam int HOLD_EDGES  = 6;
   localparam int SETTLE_PS   = 400_000;
