@@ -122,6 +122,28 @@ def test_garbled_count_fails(text):
         sar_bench.read_count("tb", text, "failures")
 
 
+@pytest.mark.parametrize("text, counts", [
+    ("cases = 100\nfailed_cases = 0\nfailures = 0\n", (100, 0, 0)),
+    ("cases = 100\nfailed_cases = 3\nfailures = 7\n", (100, 7, 3)),
+])
+def test_reads_the_testbench_counts(monkeypatch, tmp_path, text, counts):
+    monkeypatch.setattr(sar_bench, "run_icarus", lambda *args, **kwargs: text)
+    assert sar_bench.run_sar(tmp_path, NOMINAL) == counts
+
+
+@pytest.mark.parametrize("text", [
+    "cases = 0\nfailed_cases = 0\nfailures = 0\n",
+    "cases = 100\nfailures = 0\n",
+    "cases = 100\nfailed_cases = 3\nfailures = 0\n",
+    "cases = 100\nfailed_cases = 0\nfailures = 2\n",
+    "cases = 10\nfailed_cases = 11\nfailures = 20\n",
+])
+def test_inconsistent_testbench_counts_fail(monkeypatch, tmp_path, text):
+    monkeypatch.setattr(sar_bench, "run_icarus", lambda *args, **kwargs: text)
+    with pytest.raises(BenchError):
+        sar_bench.run_sar(tmp_path, NOMINAL)
+
+
 # BENCHES IN ICARUS
 def coefficient_file(folder):
     path = folder / "coefficients.txt"
