@@ -91,7 +91,7 @@ def test_current_direction_in_ngspice(tmp_path):
     (tmp_path / "pattern.inc").write_text(generated())
     (tmp_path / "deck.sp").write_text(
         "pattern direction\n.include pattern.inc\nrp inp 0 1k\nrn inn 0 1k\n"
-        ".control\nset num_threads=1\ntran 10p 1.7u\n"
+        f".control\nset num_threads=1\ntran 10p {prbs7.bit_centres()[6] + 10e-9:.9g}\n"
         f"meas tran zero_p find v(inp) at={prbs7.bit_centres()[0]}\n"
         f"meas tran one_p find v(inp) at={prbs7.bit_centres()[6]}\n"
         f"meas tran one_n find v(inn) at={prbs7.bit_centres()[6]}\n"
