@@ -10,8 +10,9 @@ set_load 0.01 [all_outputs]
 
 # COMPARATOR DECISION
 # cmp is launched by the rising edge, when the comparator evaluates, and sampled
-# on the falling edge. The comparator and its SR latch are given 4 ns.
-set_input_delay -max 4 -clock clk [get_ports cmp]
+# on the falling edge. The comparator and its SR latch are given 5 ns, which the
+# comp_delay row holds at every corner (4.4 ns at ss_hot with 0.2 mV of input).
+set_input_delay -max 5 -clock clk [get_ports cmp]
 set_input_delay -min 0 -clock clk [get_ports cmp]
 
 # TRIM, ENABLE AND SWAP

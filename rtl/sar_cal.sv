@@ -29,7 +29,8 @@ module sar_cal #(
   logic [5:0]            code_a;  // result of the first search
   logic                  keep;
   logic [5:0]            kept;
-  logic [5:0]            mean;
+  logic [5:0]            mean_kept;
+  logic [5:0]            mean_cleared;
 
   // RESET RELEASE
   // Reset asserts at once, and its release reaches the search through two falling-edge
@@ -52,8 +53,10 @@ module sar_cal #(
   // ROUNDED MEAN
   // Each search ends on the floor of its trip point, half a code low on average, so one is
   // added before halving. When the corrected mean falls between two codes it is truncated,
-  // which leaves at most one LSB either way.
-  assign mean = 6'((7'(code_a) + 7'(kept) + 7'd1) >> 1);
+  // which leaves at most one LSB either way. Both candidates are summed from flops, so the
+  // comparator's decision, which arrives late in the cycle, only selects one of them.
+  assign mean_kept    = 6'((7'(code_a) + 7'(trim) + 7'd1) >> 1);
+  assign mean_cleared = 6'((7'(code_a) + 7'(trim & ~trial) + 7'd1) >> 1);
 
   // SEARCH
   // Trim, swap and cmp_en change on the falling edge, while the comparator is in reset,
@@ -91,7 +94,7 @@ module sar_cal #(
               count  <= '0;
               phase  <= SWAP_SETTLE;
             end else begin
-              if (phase == SEARCH_SWAPPED) trim <= mean;
+              if (phase == SEARCH_SWAPPED) trim <= keep ? mean_kept : mean_cleared;
               swap  <= 1'b0;
               done  <= 1'b1;
               phase <= FINISHED;
