@@ -24,6 +24,9 @@ set tail2_cm_w 91.2
 set tail2_cm_nf 19
 
 set rf_l 6.4
+set clamp_w 24
+set clamp_l 0.15
+set clamp_nf 4
 set sense1_l 51.9
 set sense2_l 41.3
 
@@ -451,6 +454,22 @@ foreach {side sign} {p -1 n 1} {
 }
 set l1_top [lindex [ring l1_rl1_p] 3]
 
+# INPUT CLAMP
+# Above the inner Rf units, between the inner load units. clamp_p has its gate and drain on inp
+# and sits over the inp riser on the right; clamp_n is its mirror image over the inn riser.
+set clamp_params [list w [fingers $clamp_w $clamp_nf] l $clamp_l nf $clamp_nf viagb 100 viagt 100]
+lassign [size_of $nlvt {*}$clamp_params] clamp_wide
+set clamp_x [expr {($clamp_wide + $gap) / 2.0}]
+set clamp_y0 [expr {[lindex [ring l1_rf2_p] 3] + $gap}]
+device clamp_p $nlvt $clamp_x $clamp_y0 bottom {*}$clamp_params
+device clamp_n $nlvt -$clamp_x $clamp_y0 bottom {*}$clamp_params
+select cell clamp_n
+sideways
+select clear
+if {[lindex [ring clamp_p] 3] > $l1_top || [lindex [ring clamp_p] 2] + $gap > [lindex [ring l1_rl2_n] 0]} {
+    error "the input clamp does not fit between the stage 1 loads"
+}
+
 # ROW P1: STAGE 1 PAIR
 # Two rows, dummy A B dummy over dummy B A dummy, A = xm1p, B = xm1n.
 proc pair_rows {name w nf l y0} {
@@ -710,6 +729,23 @@ vwire metal3 $foot(rf2_p) $y_rfb $y_inn_ch
 via2 $foot(rf2_p) $y_inn_ch
 vwire metal3 $foot(rf2_n) $y_rfb $y_inp_ch
 via2 $foot(rf2_n) $y_inp_ch
+
+# INPUT CLAMP WIRING
+# Drains and both gate bars go to the riser of their own net on their side, and each source strap
+# crosses to the riser on the other side. The two rings reach the vss rail at y = 0 down the axis.
+set yc [strip_mid clamp_p]
+set y_clamp_drain [expr {$yc + 1.5}]
+set y_clamp_inp $yc
+set y_clamp_inn [expr {$yc - 1.5}]
+foreach {inst riser} [list clamp_p $foot(rf2_n) clamp_n $foot(rf2_p)] {
+    strap_to $inst 1 $y_clamp_drain $riser
+    foreach side {top bottom} { stack12 $riser [gate_bar $t $inst $side [list $riser]] }
+}
+strap_to clamp_n 0 $y_clamp_inp $foot(rf2_n)
+strap_to clamp_p 0 $y_clamp_inn $foot(rf2_p)
+set y_clamp_ring [lindex [ring clamp_p] 1]
+hwire metal1 $y_clamp_ring [lindex [ring clamp_n] 0] [lindex [ring clamp_p] 2] 0.23
+vwire metal1 0 0 $y_clamp_ring 0.23
 
 # ROW P1 WIRING
 set x_mid [expr {$p1_dx + $p1_dwide / 2.0 + 0.8}]
