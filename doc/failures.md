@@ -147,3 +147,33 @@ process, and ABC waited on the pipe from Yosys, both idle, until the run was sto
 TMPDIR name is long, and under a sign-off run folder ours was about 60 characters. flow/sar_cal.sh now points
 TMPDIR at a short link in /tmp to the run's own tmp folder, so the files still stay in the run, and the same
 `signoff sim` finished in about two minutes.
+
+## Output reversed by an input overload
+A DC sweep of the differential input at ss_hot peaked at 537 mV at 160 uA, crossed zero at 595 uA and
+reached -410 mV at 2 mA, with inp at 5.2 V and inn at -0.83 V. The input current could only leave the core
+through the outputs while CMFB2 holds the stage 2 tail, so outp - outn = RL2 (I_T2 - 2I) reverses at half
+the tail current whatever sits across Rf. Anti-parallel lvt diodes from inp to inn now return the current
+between the inputs, and the overload bench holds the output, the pins and the recovery in own rows.
+
+## Input clamp too small for the fold-back
+With 10 um diodes the ss_hot output fell to 289 mV at 2 mA, 54% of its peak (schematic). Once stage 2 is
+fully switched the output is its peak times 1 - Vc/(Rf I_T2), where Vc is the clamp drop, so only a lower
+drop at 2 mA helps. The diodes are 24 um wide, about 0.96 V at ss_hot, which gives 64%.
+
+## Clamp bandwidth cost higher once drawn
+On the schematic the 24 um clamp cost 9.6 MHz at ss_hot; on the extracted core it cost 14.4 MHz (288.3 to
+273.9 MHz). Extraction puts 9.6 fF between inp and inn: in a diode-connected device every source strip
+faces a drain strip of the other input, about 0.15 fF per um of finger whatever the finger count. Metal1
+on only part of each strip takes a third of that away but leaves local interconnect carrying the clamp
+current, which a capacitance-only extraction does not see, so it was not used. A 20 um clamp kept 276 MHz
+but took inp to 1.982 V at the edge of the 2 mA pulse at ff_cold, so the clamp stays at 24 um.
+
+## Output above the supply after an overload pulse at ff_cold
+After the 2 mA, 30 ns pulse outp reaches 2.07 V at ff_cold, where the supply is 1.98 V, about 0.5 ns after
+the pulse ends. Under overload stage 1 is fully switched and both of its outputs sit about 0.5 V from their
+balanced level. When the input collapses they swing back at the stage 1 slew rate, and Cc carries that
+swing into a stage 2 output whose pair device is still off. The core without the clamp does the same after
+a 500 uA pulse (2.07 V); with the clamp the output sits at +0.45 V during the overload instead of reversed,
+so the step starts higher. On the schematic a second diode pair across the stage 1 outputs (16 and 40 um)
+only brought it to 2.00 and 1.99 V, and a weaker input clamp lowers the output under overload but the step
+grows to match. Nothing in the clamp mends it, so overload_pin_high stands in signoff/pending at ff_cold.
