@@ -20,7 +20,7 @@ xrfn2 rfn inp vss sky130_fd_pr__res_high_po_2p85 l=6.4 ; matches xrfp1
 * INPUT CLAMP
 * Overload current must return from inp to inn here. Through Rf it would have to leave by the
 * outputs, which reverses them once it passes half the stage 2 tail current.
-xclp inp inp inn vss sky130_fd_pr__nfet_01v8_lvt w=24 nf=4 l=0.15 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; 0.85 V at 2 mA keeps inp under 1.98 V at ff_cold and the ss_hot output at 64% of its peak, for 14 MHz of bandwidth there; shortest l for least gate capacitance
+xclp inp inp inn vss sky130_fd_pr__nfet_01v8_lvt w=24 nf=4 l=0.15 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; its 0.84 V at 2 mA keeps inp under 1.98 V at ff_cold and the ss_hot output at 64% of its peak, for 14 MHz of bandwidth there; shortest l for least gate capacitance
 xcln inn inn inp vss sky130_fd_pr__nfet_01v8_lvt w=24 nf=4 l=0.15 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; matches xclp
 
 * COMMON-MODE SENSE

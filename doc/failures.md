@@ -162,8 +162,8 @@ drop at 2 mA helps. The diodes are 24 um wide, about 0.96 V at ss_hot, which giv
 
 ## Clamp bandwidth cost higher once drawn
 On the schematic the 24 um clamp cost 9.6 MHz at ss_hot; on the extracted core it cost 14.4 MHz (288.3 to
-273.9 MHz). Extraction puts 9.6 fF between inp and inn: in a diode-connected device every source strip
-faces a drain strip of the other input, about 0.15 fF per um of finger whatever the finger count. Metal1
+273.9 MHz). Extraction puts 9.6 fF between inp and inn, because in a diode-connected device every source
+strip faces a drain strip of the other input, about 0.15 fF per um of finger whatever the finger count. Metal1
 on only part of each strip takes a third of that away but leaves local interconnect carrying the clamp
 current, which a capacitance-only extraction does not see, so it was not used. A 20 um clamp kept 276 MHz
 but took inp to 1.982 V at the edge of the 2 mA pulse at ff_cold, so the clamp stays at 24 um.
