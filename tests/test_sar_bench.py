@@ -174,10 +174,10 @@ def faulted_sar(folder, patch):
     return copy / "rtl" / "sar_cal.sv"
 
 
-def slipped_sar(folder, old, new):
+def slipped_sar(folder, old, new, count=1):
     sar = folder / "sar_cal.sv"
     text = sar_bench.SAR.read_text()
-    assert text.count(old) == 1
+    assert text.count(old) == count
     sar.write_text(text.replace(old, new))
     return sar
 
@@ -199,8 +199,8 @@ def test_sar_bench_fails_every_swap_case_of_an_uninverted_decision(tmp_path):
 
 
 def test_sar_bench_sees_a_mean_without_rounding(tmp_path):
-    # (a + b) >> 1 is half a code low whenever a + b is odd
-    sar = slipped_sar(tmp_path, "7'(kept) + 7'd1) >> 1", "7'(kept)) >> 1")
+    # (a + b) >> 1 is half a code low whenever a + b is odd, in both candidate means
+    sar = slipped_sar(tmp_path, " + 7'd1) >> 1", ") >> 1", count=2)
     _, failures, failed_cases = run_sar(tmp_path, coefficient_file(tmp_path), sar)
     assert 0 < failed_cases <= SWAP_CASES and failures >= failed_cases
 
