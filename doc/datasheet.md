@@ -2,9 +2,11 @@
 
 Grunion-RX is the analog front end of one lane of an optical-link receiver in SKY130 (sky130A). A fully
 differential closed-loop transimpedance amplifier of two resistively loaded stages turns the photodiode
-current into a differential voltage. After reset, a one-shot calibration measures the output offset with a
-StrongARM comparator and cancels it with a 6-bit current-steering trim DAC at the inputs. The search runs in
-sar_cal, a small SystemVerilog block. Every analog device is a 1.8 V device of the kit.
+current into a differential voltage, and a clamp between its inputs keeps the output from reversing under
+optical overload. After reset, a one-shot calibration measures the output offset with a StrongARM comparator
+and cancels it with a 6-bit current-steering trim DAC at the inputs. The search runs twice, the second time
+with the comparator's inputs swapped, so that the comparator's own offset cancels. It runs in sar_cal, a
+small SystemVerilog block. Every analog device is a 1.8 V device of the kit.
 
 ## Block diagram
 
@@ -12,20 +14,54 @@ sar_cal, a small SystemVerilog block. Every analog device is a 1.8 V device of t
                   +-------------- Rf, res_high_po, crossed ---------------+
                   |                                                       |
  photodiode       |   +----------+  mid  +---------------+  out           |
- inp, inn ->------+-->| stage 1  |------>| stage 2       |----+-----------+--> outp, outn
-                  |   | CMFB1    |       | CMFB2, Cc, Rz |    |
-                  |   +----------+       +---------------+    +--> swap --> strongarm --> cmp ---+
-                  |                                             clk, cmp_en                    |
+ inp, inn ->--+---+-->| stage 1  |------>| stage 2       |----+-----------+--> outp, outn
+              |   |   | CMFB1    |       | CMFB2, Cc, Rz |    |
+      clamp --+   |   +----------+       +---------------+    +--> swap --> strongarm --> cmp ---+
+  inp to inn      |                                             clk, cmp_en                    |
                   +<-- trim_dac <-- trim5..trim0 <-- sar_cal <---------------------------------+
                                                      clk, rst_n, cal_swap, done
  beta_bias: Vgs/R current for the tails and the DAC, common-mode references
 ```
 
-The core (both stages, both CMFB amplifiers, Rf, Cc and Rz) is drawn in Magic, and every testbench that holds
+The core (both stages, both CMFB amplifiers, Rf, Cc, Rz and the input clamp) is drawn in Magic, and every testbench that holds
 it simulates its extracted netlist. The bias, the trim DAC and the comparator are simulated from their
 schematics.
 
+## Blocks
+
+| block | file | what it is |
+|---|---|---|
+| tia_stage1 | spice/tia_stage1.sp | lvt NMOS pair, res_high_po loads and source degeneration, split tail |
+| tia_stage2 | spice/tia_stage2.sp | lvt NMOS pair, res_high_po loads, split tail |
+| cmfb_amp | spice/cmfb_amp.sp | current-mirror OTA with its own dominant-pole MIM |
+| tia_core | spice/tia_core.sp, layout/tia_core.tcl | both stages, both CMFB amplifiers, crossed Rf, Miller Cc with Rz, CM sense resistors, the input clamp; drawn in Magic |
+| beta_bias | spice/beta_bias.sp | NMOS beta multiplier with start-up, which biases a Vgs/R current for the tails, the DAC and the CM references; its loop breaks at vx and vxg |
+| trim_dac | spice/trim_dac.sp | 6-bit binary NMOS sinks steered to inp or inn, own switch drivers, LSB about 0.45 mV at the output |
+| strongarm | spice/strongarm.sp | input crossbar of four pfet_01v8_lvt switches, StrongARM comparator, NAND SR latch, clock gate |
+| grunion_rx | spice/grunion_rx.sp | analog top; grunion_rx_open brings the four loops out for the loop bench |
+| sar_cal | rtl/sar_cal.sv | 6-bit SAR search once after reset, after a settling wait, run a second time with the comparator inputs swapped |
+
+Every resistor is one of the kit's fixed-width res_high_po devices. Rf, the loads, the bias resistors and the
+replica references share the 2.85 um width, so their ratios track. Every MOSFET carries its drawn finger count.
+
+The benches are plain ngspice decks in benches/. The SAR logic runs in them as RTL in Icarus through d_cosim
+(rtl/sar_cal_cosim.sv, benches/sar_cosim.inc). Scripts in tools/ turn the waveforms and logs of the chain,
+loop, hd3 and levels benches into figures, and tests/ holds their tests and the planted faults. The levels
+bench reads each core device's saturation margin from a one-finger replica biased at that device's node
+voltages, because the extracted core's devices are renumbered.
+
+## Layout
+
 ![tia_core layout](tia_core_layout.png)
+
+layout/tia_core.tcl draws the core from the kit's device generators in Magic, 133 x 123 um. The floorplan is
+mirrored about the vertical axis, with the inputs and the feedback ports at the bottom and the outputs at the
+top. From the bottom the rows are the stage 1 loads interleaved with the Rf units, the stage 1 pair, the
+degeneration resistors, the two tails, the stage 2 pair and the stage 2 loads with Rz. The input clamp sits above the inner Rf units, mirrored like the rest. Both pairs are
+common-centroid in two rows (A B over B A) with a dummy finger at each end, and the resistor rows end in
+dummies. The Cc MIMs sit mirrored in the top corners, and the two CMFB amplifiers with their MIMs in the side
+columns beside the tails. Every tap ring joins the one vss port. The picture is made by tools/layout_png.py
+from the GDS that `make layout` builds.
 
 ## Ports
 
@@ -33,8 +69,8 @@ schematics.
 
 | port | direction | meaning |
 |---|---|---|
-| inp, inn | in | photodiode current, into one input and out of the other. The amplifier sets the input common mode. |
-| outp, outn | out | differential output voltage, common mode held by CMFB2 |
+| inp, inn | in | photodiode current, into one input and out of the other. The amplifier sets the input common mode, about 1.2 to 1.55 V over the corners. The current must be zero until done rises. |
+| outp, outn | out | differential output voltage, about 3.2 mV per uA of differential input at tt, common mode held by CMFB2 (about 1.38 V at tt) |
 | clk | in | calibration clock, 1.8 V CMOS. The comparator evaluates while it is high. |
 | cmp_en | in, from sar_cal | comparator clock enable. Low holds the comparator and its latch in reset. |
 | swap | in, from sar_cal | comparator input crossbar. High hands outp to the comparator's minus input and outn to its plus input. |
@@ -88,7 +124,23 @@ and startup testbenches:
 | fs_hot_rlow | fs | 1.62 | 85 | low |
 
 `make crossings` sweeps every crossing of the five process corners, the three passive corners, both supply
-ends and both temperature ends (60 in all) outside CI.
+ends and both temperature ends (60 in all) outside CI, with the levels, ac, loop, startup and comparator
+testbenches. Its last run was on the extracted core at commit 434e2cf, before the input clamp, the comparator's
+crossbar and the halved DAC LSB, and ended in SIGNOFF PASS in about 8 minutes on 8 cores. It has not been
+run again on the present design. The worst of each row over the 60 crossings at 434e2cf:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| saturation margin | >= 50 mV | 59.8 mV | fs, 1.62 V, 85 C, low |
+| transimpedance | >= 68 dBohm | 68.54 dBohm | ss, 1.62 V, -40 C, low |
+| bandwidth | >= 250 MHz | 283 MHz | sf, 1.62 V, 85 C, high |
+| pm_main | >= 50 deg | 59.8 deg | fs, 1.98 V, -40 C, low |
+| pm_cmfb1, pm_cmfb2 | >= 50 deg | 64.6, 75.0 deg | fs, 1.98 V, -40 C, high |
+| pm_bias | >= 50 deg | 69.3 deg | ff, 1.98 V, 85 C, low |
+| CMFB levels | <= 10 mV | 1.15 mV | fs, 1.98 V, 85 C, low |
+| comparator systematic offset | within 2 mV | 0.002 mV | every crossing |
+| startup | started | started | every crossing |
+
 
 ## Calibration
 
@@ -254,30 +306,160 @@ HD3 and HD5 of the model against the transistors, model against transistors, fro
 
 ## Real-number model
 
-model/grunion_rx_model.sv models the whole front end for the chip's simulations in differential quantities.
-Each stage carries its own input-related and output-related odd polynomials, and each sits at the node whose
-response shapes it, so the harmonics are filtered as in the transistors. The linear network (node
-capacitances, Cc with Rz, Rf and the photodiode) is integrated at a fixed time step. The trim DAC adds one
-current per bit and the comparator decides on the rising clock edge at its own trip offset.
+model/grunion_rx_model.sv is a real-number SystemVerilog model of the whole front end for the chip's own
+simulations. It works in differential quantities on four states (the input node, the stage 1 output, the
+output and the voltage across Cc) and follows the odd-order analysis of a two-stage feedback TIA in the
+dissertation on mm-wave transceivers (chapter 4, sections 4.2.1 to 4.3.3). Each stage's input-related
+polynomial is a current into its output node and its output-related one a conductance at that node, to the
+ninth order, so each harmonic is filtered by its own node. Rf is held once, as the crossed branch between the
+output and the input. The node capacitances, the two pair gate-drain bridges, Cc and Rz make up the linear
+network, and the untrimmed offset enters at the stage 1 input ahead of the polynomials. The trim DAC adds one
+current per set bit. The comparator decides on the rising clock edge: on vout against cmp_offset with swap
+low, and on -vout against -cmp_offset_swap with swap high, where cmp_offset_swap is the output at which its
+decision flips with the inputs crossed.
 
 | port | type | meaning |
 |---|---|---|
-| iin | real, A | photodiode current into inp and out of inn |
-| clk | logic | calibration clock |
-| cmp_en | logic | comparator enable |
-| trim[5:0] | logic | trim code |
-| vout | real, V | outp less outn |
-| cmp | logic | comparator decision, 0 while cmp_en is low |
+| iin | input real, A | photodiode current into inp and out of inn |
+| clk | input logic | calibration clock |
+| cmp_en | input logic | comparator enable |
+| swap | input logic | comparator inputs crossed |
+| trim[5:0] | input logic | trim code |
+| vout | output real, V | outp less outn |
+| cmp | output logic | comparator decision, 0 while cmp_en is low |
 
-The coefficients are read at time zero from a text file of key and value lines, named by the plusarg
-`+coefficients=PATH`. The keys and their units are listed in the model file. The model testbench extracts a
-file at each corner from block simulations of the same corner, and compares the model's HD3 at 100 MHz with
-the transistors'. The SAR testbench runs sar_cal around the model.
+The model integrates with the trapezoidal rule on all four states at a fixed step (parameter STEP_PS, 10 ps
+by default) under `timescale 1ps/1fs`, with a Newton step for the polynomials. It reads iin once a step, at
+the step's end, so a source should change it between steps. It stops with $fatal when its coefficient file
+is missing or has a garbled, unknown or missing key, and when an input is unknown or not a number:
 
-## Logic flow
+- clk, cmp_en, swap or trim unknown (x or z) at the operating point or at any change after it,
+- iin NaN or infinite at any step, or left unconnected (it then reads NaN).
 
-flow/ takes sar_cal through the kit's stock OpenROAD flow on sky130hd with one short script, and times the
-routed block at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate. Note that the kit's
-fast Liberty stops at 1.95 V while the supply reaches 1.98 V. The fast corner is therefore timed 30 mV below
-the top of the supply, where cells are slightly slower, and the hold slack in the results is the only margin
-held against that difference. No timing at 1.98 V was run.
+The message names the input. A real port cannot carry x, so an unknown logic value converted to a real in
+the chip's own testbench arrives as 0 A and cannot be seen. sar_cal's flops take their reset state only on
+the first falling clock edge, so a chip testbench that wires sar_cal straight to the model stops at time 0.
+It must hold cmp_en and swap low and trim at 32 while rst_n is low, as model/grunion_rx_eye_tb.sv does.
+To use the model in a chip simulation:
+
+```
+iverilog -g2012 model/grunion_rx_model.sv your_bench.sv
+vvp -n a.out +coefficients=build/signoff/grunion.sim.model/spec/model/ss_hot/coefficients.txt
+```
+
+The coefficient file is written by the model bench at the corner it is run at.
+`signoff sim signoff/grunion.toml model --corner C` leaves it as coefficients.txt in the folder
+build/signoff/grunion.sim.model/spec/model/C/, and tests/cases/model_tt.coef is one from tt. Its keys are the reals at the top of the model. The bench sweeps
+each stage's schematic at the extracted lane's bias, once loaded and once with its outputs held, fits odd
+polynomials over three times each stage input's swing in the transistors' 100 MHz run (150 mV at most at stage
+2), fits the five capacitances to the extracted lane's AC node voltages from 20 MHz to 1 GHz, and takes the
+DAC steps and both comparator trip points from their block benches. The DAC steps are measured, so the halved
+LSB reaches the model through them. Before HD3 is compared it checks the model's vi/vo and vm/vo at 100 and
+300 MHz against the lane's AC run (own row model_node_ratios).
+
+### Time step
+
+A larger STEP_PS runs faster and costs a little accuracy. `make eye` measures that in a chip-style testbench
+(model/grunion_rx_eye_tb.sv): sar_cal calibrates the model in swap mode, then two periods of PRBS7 at
+500 Mb/s and 40 uA peak with 100 ps edges follow, and tools/eye_opening.py finds the widest vertical eye
+opening over the second period (128 bits) at any sampling instant on the step grid. The run below is `make
+eye` at commit 05a665a with tests/cases/model_tt.coef, on this machine with other jobs running beside it.
+
+| STEP_PS | eye opening | against 10 ps | sampling instant after the bit starts | run time, 1.71 us simulated |
+|---|---|---|---|---|
+| 10 ps | 252.69 mV | | 1380 ps | 39 s |
+| 50 ps | 252.28 mV | -0.41 mV (-0.16%) | 1400 ps | 9.8 s |
+| 100 ps | 252.18 mV | -0.51 mV (-0.20%) | 1400 ps | 4.6 s |
+
+Each run calibrated to code 31. Part of the difference is the coarser grid of sampling instants. A step of
+50 ps or 100 ps is enough for eye and bit-error studies at this rate, while the model bench keeps 10 ps for
+its harmonics, which sit 55 dB below the fundamental.
+
+### What the model does not cover
+
+- Noise. The model has no noise source, so noise figures come from .noise on the transistors.
+- Common mode and the supply. It works in differential quantities only, so the CMFB loops, supply rejection
+  and the common-mode levels are not in it.
+- Overload. Its polynomials are fitted over three times each stage input's swing at 40 uA peak, so the input
+  clamp, the fold-back and the recovery from overload are not modelled.
+- Start-up and bias settling. The model starts at its operating point.
+- The comparator's delay, kickback and metastability. It decides at the rising clock edge on the output at
+  that instant, against a fixed trip point for each swap state.
+- Changes of temperature or supply during a run. The coefficients hold for the corner they were extracted at.
+
+## Logic
+
+sar_cal (rtl/sar_cal.sv) searches the trim code once after rst_n rises, and moves trim, cmp_en, swap and done
+only on the falling clock edge, while the comparator is in reset. With cal_swap low it runs one 6-bit search
+and keeps a bit while cmp is 1. With cal_swap high it runs two. The first is the same search (code a). Then
+trim returns to 32 and swap crosses the comparator inputs, so the comparator decides on -vout, and the second
+search keeps a bit while cmp is 0 (code b). The comparator's own offset moves the two trip points in opposite
+directions, so the final code (a + b + 1) >> 1 cancels it. Both searches end on the floor of their trip
+point, and the final code lies within one code of the code nearest the mean trip point, which leaves up to
+one LSB of quantisation (0.47 mV at the output at tt, from the 29.8 mV trim span that the SAR bench finds on
+the model). cal_swap is static and is set before rst_n rises.
+
+| falling edge after rst_n rises | cal_swap low | cal_swap high |
+|---|---|---|
+| 1, 2 | reset synchroniser | reset synchroniser |
+| 34 | cmp_en rises | cmp_en rises |
+| 35 to 40 | six decisions | six decisions, code a |
+| 40 | cmp_en falls, done rises | cmp_en falls, trim returns to 32, swap rises |
+| 41 to 43 | | swap wait, trim 32 |
+| 44 | | cmp_en rises |
+| 45 to 50 | | six decisions with the decision inverted, code b |
+| 50 | | cmp_en and swap fall, trim takes (a + b + 1) >> 1, done rises |
+
+With a 20 ns clock, done rises about 800 ns after rst_n in the single search and 1 us in the swap search.
+
+sar_cal has three checks beside the lane's own:
+
+- The SAR bench (benches/sar_bench.py, rtl/sar_cal_tb.sv) measures the DAC step of each bit and both
+  comparator trip points through the transistors at tt, extracts the model there, and runs 100 calibrations
+  of sar_cal around the model in Icarus at a 250 ps step, 50 with each value of cal_swap. The single-search
+  cases are those of the first cut with two more at comparator offsets of +10 and -10 mV. The swap-search
+  cases cover untrimmed offsets across the trim range and beyond it, comparator offsets of both signs up to
+  10 mV with both trip points inside the range, five cases with one or both trip points beyond it, a
+  comparator offset that the swap leaves at 0.2 mV, DAC steps from half to one and a half times the measured
+  ones and single bits mismatched (each with a comparator offset), and resets in the first search, the swap
+  wait, the second search, on a falling edge and as done rises.
+- The reset test (rtl/sar_cal_reset_tb.sv) resets sar_cal alone at power-up with every input unknown,
+  cal_swap included, and again in the wait, in the first search, on a falling edge, in the swap wait, in the
+  second search and after done, with each value of cal_swap, and counts every unknown output.
+- flow/sar_cal.sh takes sar_cal through the kit's stock OpenROAD flow on sky130hd ($FLOW_HOME) with a 20 ns
+  clock and a 5% derate, times the routed block at ss_100C_1v60 and ff_n40C_1v95 from its SPEF, counts the
+  routing DRC and antenna violations, and runs the SAR bench's cases again on the routed netlist with the
+  kit's cell models and tests/cases/model_tt.coef. cal_swap is bounded like rst_n, by one period with no
+  hold check, because it only changes in reset. The kit's fast Liberty stops at 1.95 V while the supply
+  reaches 1.98 V, so the fast corner is timed 30 mV below the top of the supply. No timing at 1.98 V was run.
+
+In every case the SAR bench checks the edges in the table, that swap stays low with cal_swap low, that no
+output moves while clk is high, the number of decisions, and that the code is held after done. It judges each
+search against its own trip point, a code within one of the best or, for a trip point beyond the range, the
+end of the range. In the swap search the final code must be the rounded mean of the two searches' codes, read
+from the last trial and decision of each, and when neither search is clipped it must lie within one code of
+the best code for the mean trip point. With a non-monotonic DAC a final output within one mean step of the
+best output also passes.
+
+The runs of `signoff sim signoff/grunion.toml sar --corner tt` at commit 71d403d and of `signoff sim
+signoff/grunion.toml flow --corner tt` at commit bb1c1a6 (the same sar_cal, testbench and model) gave:
+
+| figure | value |
+|---|---|
+| SAR bench cases, failures | 100, 0 |
+| worst residual of a swap search inside the range (monotonic DAC), from the mean trip point | 0.95 mean step |
+| reset test, calibrations and unknown outputs | 8, 0 |
+| routed cells (taps left out), flip-flops | 177, 32 |
+| routing DRC and antenna violations | 0 |
+| worst setup slack, ss_100C_1v60 | 0.68 ns |
+| worst hold slack, ff_n40C_1v95 | 0.17 ns |
+| gate-level cases, failures | 100, 0 |
+
+The swap search took sar_cal from 72 to 177 cells and from 21 to 32 flip-flops. Its worst setup path runs
+from cmp through the decision and the adder of the rounded mean into trim, within the 6 ns that cmp leaves
+before the falling edge, so the setup slack fell from 1.75 to 0.68 ns.
+
+Two planted logic faults are caught by the SAR bench: a search that stops one decision early
+(sar_five_decisions) fails every case, and a second search whose decision is left uninverted
+(sar_swap_uninverted) fails every swap-search case.
+
