@@ -202,3 +202,11 @@ a 500 uA pulse (2.07 V); with the clamp the output sits at +0.45 V during the ov
 so the step starts higher. On the schematic a second diode pair across the stage 1 outputs (16 and 40 um)
 only brought it to 2.00 and 1.99 V, and a weaker input clamp lowers the output under overload but the step
 grows to match. Nothing in the clamp mends it, so overload_pin_high stands in signoff/pending at ff_cold.
+
+## Comparator slower than the flow's budget for cmp
+The flow's SDC gave the comparator and its SR latch 4 ns from the rising clock edge to cmp. The new
+comp_delay testbench, with 0.2 mV of input beyond the trip point, measured 4.44 ns at ss_hot (2.93 ns at
+tt). At the same time the swap search's rounded mean had put an adder between cmp and trim, and the setup
+slack at ss_100C_1v60 had fallen from 1.75 to 0.68 ns, so a larger budget for cmp would have left none. Both
+candidate means are now summed from flops and cmp only selects one, and the SDC gives cmp 5 ns, which the
+comp_delay row holds at every corner. The setup slack is 1.40 ns with the 5 ns budget.
