@@ -193,6 +193,25 @@ of the settling and the first rise of cmp_en.
 - A new calibration needs a new reset pulse. The code is held as found and does not follow later changes of
   temperature or supply.
 
+## Input overload
+
+Under strong light the input current can exceed the linear range by far. Without a clamp it would have to
+leave the core through the outputs while CMFB2 holds the stage 2 tail current I_T2, and since
+outp - outn = RL2 (I_T2 - 2I), the output would fold back and reverse above I_T2/2 (about 760 uA at tt),
+showing a slicer an inverted eye. Two anti-parallel diode-connected nfet_01v8_lvt devices (24 um each) from
+inp to inn return that current between the inputs instead. They carry picoamperes at a 40 uA peak input, so
+the linear rows do not see them, but their capacitance costs about 14 MHz of bandwidth at ss_hot.
+
+The overload testbench sweeps the DC differential input from 0 to 2 mA and applies a 2 mA, 30 ns pulse, with
+the trim code at 32 and the comparator's clock stopped. Its rows in the results give the least output above
+10 uA (no reversal), the least output from 200 uA to 2 mA as a share of the peak, the highest and lowest of
+inp, inn, outp and outn over both runs, and the time after the pulse by which the output is back within
+2 mV of its settled value.
+
+Note that the pin row is not met at ff_cold. For about 0.4 ns after the pulse ends outp rises above the
+1.98 V supply, because Cc carries stage 1's return from saturation into a stage 2 output whose pair device is
+still off. In the DC sweep the pins stay below 1.98 V at every corner. The row stands in the pending list.
+
 ## Results
 
 Every figure in the tables comes from one sign-off run of each configuration and is filled in by
