@@ -98,6 +98,39 @@ this run. The narrowest are the transimpedance at the ss, 1.62 V, -40 C, low-res
 the main loop at ff_cold (59.8 degrees) and the bandwidth at the sf, 1.62 V, 85 C, high-resistance crossing
 (283 MHz).
 
+## Model in a chip simulation
+
+model/grunion_rx_model.sv is the real-number model of the whole lane (the datasheet describes it). To use it
+in a chip simulation:
+
+```
+iverilog -g2012 model/grunion_rx_model.sv your_bench.sv
+vvp -n a.out +coefficients=build/signoff/grunion.sim.model/spec/model/ss_hot/coefficients.txt
+```
+
+`signoff sim signoff/grunion.toml model --corner C` writes the coefficient file of corner C as
+build/signoff/grunion.sim.model/spec/model/C/coefficients.txt, and tests/cases/model_tt.coef is one from tt.
+A chip testbench must hold cmp_en and swap low and trim at 32 while rst_n is low, because sar_cal's outputs
+are unknown until its first falling clock edge and the model stops on an unknown input.
+
+### Time step
+
+A larger STEP_PS runs faster and costs a little accuracy. `make eye` measures that in a chip-style testbench
+(model/grunion_rx_eye_tb.sv): sar_cal calibrates the model in swap mode, then two periods of PRBS7 at
+500 Mb/s and 40 uA peak with 100 ps edges follow, and tools/eye_opening.py finds the widest vertical eye
+opening over the second period (128 bits) at any sampling instant on the step grid. The run below is `make
+eye` at commit 05a665a with tests/cases/model_tt.coef, on this machine with other jobs running beside it.
+
+| STEP_PS | eye opening | against 10 ps | sampling instant after the bit starts | run time, 1.71 us simulated |
+|---|---|---|---|---|
+| 10 ps | 252.69 mV | | 1380 ps | 39 s |
+| 50 ps | 252.28 mV | -0.41 mV (-0.16%) | 1400 ps | 9.8 s |
+| 100 ps | 252.18 mV | -0.51 mV (-0.20%) | 1400 ps | 4.6 s |
+
+Each run calibrated to code 31. Part of the difference is the coarser grid of sampling instants. A step of
+50 ps or 100 ps is enough for eye and bit-error studies at this rate, while the model bench keeps 10 ps for
+its harmonics, which sit 55 dB below the fundamental.
+
 ## Commands
 
 ```

@@ -359,40 +359,16 @@ The message names the input. A real port cannot carry x, so an unknown logic val
 the chip's own testbench arrives as 0 A and cannot be seen. sar_cal's flops take their reset state only on
 the first falling clock edge, so a chip testbench that wires sar_cal straight to the model stops at time 0.
 It must hold cmp_en and swap low and trim at 32 while rst_n is low, as model/grunion_rx_eye_tb.sv does.
-To use the model in a chip simulation:
+The README gives the commands for a chip simulation, where the coefficient files are written and what the
+time step costs.
 
-```
-iverilog -g2012 model/grunion_rx_model.sv your_bench.sv
-vvp -n a.out +coefficients=build/signoff/grunion.sim.model/spec/model/ss_hot/coefficients.txt
-```
-
-The coefficient file is written by the model bench at the corner it is run at.
-`signoff sim signoff/grunion.toml model --corner C` leaves it as coefficients.txt in the folder
-build/signoff/grunion.sim.model/spec/model/C/, and tests/cases/model_tt.coef is one from tt. Its keys are the reals at the top of the model. The bench sweeps
-each stage's schematic at the extracted lane's bias, once loaded and once with its outputs held, fits odd
+The coefficient file is written by the model bench at the corner it is run at. Its keys are the reals at
+the top of the model. The bench sweeps each stage's schematic at the extracted lane's bias, once loaded and once with its outputs held, fits odd
 polynomials over three times each stage input's swing in the transistors' 100 MHz run (150 mV at most at stage
 2), fits the five capacitances to the extracted lane's AC node voltages from 20 MHz to 1 GHz, and takes the
 DAC steps and both comparator trip points from their block benches. The DAC steps are measured, so the halved
 LSB reaches the model through them. Before HD3 is compared it checks the model's vi/vo and vm/vo at 100 and
 300 MHz against the lane's AC run (own row model_node_ratios).
-
-### Time step
-
-A larger STEP_PS runs faster and costs a little accuracy. `make eye` measures that in a chip-style testbench
-(model/grunion_rx_eye_tb.sv): sar_cal calibrates the model in swap mode, then two periods of PRBS7 at
-500 Mb/s and 40 uA peak with 100 ps edges follow, and tools/eye_opening.py finds the widest vertical eye
-opening over the second period (128 bits) at any sampling instant on the step grid. The run below is `make
-eye` at commit 05a665a with tests/cases/model_tt.coef, on this machine with other jobs running beside it.
-
-| STEP_PS | eye opening | against 10 ps | sampling instant after the bit starts | run time, 1.71 us simulated |
-|---|---|---|---|---|
-| 10 ps | 252.69 mV | | 1380 ps | 39 s |
-| 50 ps | 252.28 mV | -0.41 mV (-0.16%) | 1400 ps | 9.8 s |
-| 100 ps | 252.18 mV | -0.51 mV (-0.20%) | 1400 ps | 4.6 s |
-
-Each run calibrated to code 31. Part of the difference is the coarser grid of sampling instants. A step of
-50 ps or 100 ps is enough for eye and bit-error studies at this rate, while the model bench keeps 10 ps for
-its harmonics, which sit 55 dB below the fundamental.
 
 ### What the model does not cover
 
