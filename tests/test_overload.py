@@ -7,7 +7,8 @@ from tool_runner import run_tool
 
 DC_HEADER = "i-sweep v(inp) v(inn) v(outp) v(outn)"
 PULSE_HEADER = "time iin v(inp) v(inn) v(outp) v(outn)"
-FIGURES = ["least_out_mv", "fold_pct", "pin_max_v", "pin_min_v", "recovery_ns"]
+FIGURES = ["least_out_mv", "fold_pct", "pin_max_v", "pin_min_v", "dc_pin_max_v", "dc_pin_min_v",
+           "recovery_ns"]
 END = 40.05e-9   # falling 50% point of the pulse below
 OFFSET = -0.5e-3
 
@@ -148,13 +149,18 @@ def test_pins_from_the_sweep(tmp_path):
     values = figures(run(sweep, write_pulse(tmp_path / "p.txt")))
     assert values["pin_max_v"] == pytest.approx(1.95, abs=1e-4)
     assert values["pin_min_v"] == pytest.approx(0.60, abs=1e-4)
+    assert values["dc_pin_max_v"] == pytest.approx(1.95, abs=1e-4)
+    assert values["dc_pin_min_v"] == pytest.approx(0.60, abs=1e-4)
 
 
 def test_pins_from_the_pulse(tmp_path):
+    # The pulse's extremes count in the pins over both runs but not in the sweep's own
     pulse = write_pulse(tmp_path / "p.txt", output_high=2.07, output_low=-0.35)
     values = figures(run(write_sweep(tmp_path / "dc.txt"), pulse))
     assert values["pin_max_v"] == pytest.approx(2.07, abs=1e-4)
     assert values["pin_min_v"] == pytest.approx(-0.35, abs=1e-4)
+    assert values["dc_pin_max_v"] == pytest.approx(1.70, abs=1e-4)
+    assert values["dc_pin_min_v"] == pytest.approx(0.75, abs=1e-4)
 
 
 def test_swapped_outputs_fail(tmp_path):

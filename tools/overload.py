@@ -96,6 +96,8 @@ def main(argv):
     print(f"fold_pct = {fold:.2f}")
     print(f"pin_max_v = {pins.max():.4f}")
     print(f"pin_min_v = {pins.min():.4f}")
+    print(f"dc_pin_max_v = {sweep_nodes.max():.4f}")
+    print(f"dc_pin_min_v = {sweep_nodes.min():.4f}")
     print(f"recovery_ns = {settle * 1e9:.3f}")
     return 0
 

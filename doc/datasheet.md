@@ -210,7 +210,8 @@ inp, inn, outp and outn over both runs, and the time after the pulse by which th
 
 Note that the pin row is not met at ff_cold. For about 0.4 ns after the pulse ends outp rises above the
 1.98 V supply, because Cc carries stage 1's return from saturation into a stage 2 output whose pair device is
-still off. In the DC sweep the pins stay below 1.98 V at every corner. The row stands in the pending list.
+still off. Over the DC sweep alone the pins stay within the supply (rows overload_dc_pin_high and
+overload_dc_pin_low). The row over both runs stands in the pending list.
 
 ## Results
 
