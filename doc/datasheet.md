@@ -166,6 +166,14 @@ it. Each search ends on the last code before its trip point, half a code low on 
 restores that half code before the halving. Where the corrected mean falls between two codes the lower one is
 taken, so the quantisation term is at most one LSB either way.
 
+The mismatch sweeps of doc/montecarlo.md calibrate 200 seeds in swap mode at three corners and 100 with one
+search at tt. Every seed that ended further from zero than it started had an untrimmed offset below one LSB.
+The worst seed at ss_cold and at ff_cold is the same draw. Its waveforms at ss_cold show the comparator
+inside the lane tripping at about +2.5 mV with swap low and -1.2 mV with swap high, rather than at equal and
+opposite points, so the swap left about 0.65 mV of the comparator's offset, against the 0.2 mV that the
+residual budget holds for it. The residual still met its 1.0 mV budget there. The cause of the difference
+has not been isolated.
+
 With cal_swap low the first search alone runs and done rises on the 40th falling edge. Its residual then
 carries the comparator's offset and the one-sided quantisation of a single search.
 
