@@ -191,8 +191,9 @@ drawn blocks and the two modes was then read by one more reviewer who had no par
      - A crossbar of four pfet_01v8_lvt switches in front of the comparator's pair, and a second search
        with the inputs swapped and the decision inverted. The final code is the rounded mean of the two,
        and the LSB is halved to about 0.45 mV. The residual budget is 1.0 mV.
-     - own row residual_swap at the four corners (bench cal), own row residual_single at tt (bench
-       cal_single), `make montecarlo` (doc/montecarlo.md)
+     - own row residual_swap at the four corners (bench cal) and own row residual_single at tt (bench
+       cal_single) in the CI run named in the README, and `make montecarlo` at commit 83ae748
+       (doc/montecarlo.md)
    * - 18
      - The search always ends on the side where cmp was last 1, so the residual carries a one-sided bias of
        about half an LSB. With no mismatch a search starts at -0.447 mV and ends at +0.447 mV, and the
@@ -201,20 +202,23 @@ drawn blocks and the two modes was then read by one more reviewer who had no par
      - Each search loses half a code on average, so one is added to the sum of the two codes before it is
        halved. Where the corrected mean falls between two codes the lower is taken, which leaves at most
        one LSB, and the budget counts that whole LSB.
-     - own row residual_swap, the SAR bench's swap-mode cases (row sar_bench)
+     - own row residual_swap and the SAR bench's swap-mode cases (row sar_bench) in the CI run named in the
+       README, and the planted fault sar_swap_uninverted, caught by sar_bench
    * - 19
      - Input overload reverses the output. At ss_hot a DC differential sweep peaks at 537 mV at 160 uA,
        crosses zero at 595 uA and reaches -308 mV at 1 mA, and inp reaches 2.18 V at 500 uA.
      - serious for the product (no row of the specification)
-     - A clamp between inp and inn in the core.
-     - own overload rows at the four corners (bench overload)
+     - Two anti-parallel diode-connected nfet_01v8_lvt devices, 24 um each, from inp to inn in the core.
+       The output no longer reverses. The pins stay within the supply over the DC sweep, but outp
+       rises above it for about 0.4 ns after a 2 mA pulse at ff_cold, which stands pending.
+     - own overload rows at the four corners (bench overload) in the CI run named in the README
    * - 20
      - A clamp across Rf cannot help. With lvt diodes across each Rf at ss_hot the output still reversed,
        to -1.59 V at 1.9 mA, with inp at 3.02 V. By KCL outp - outn = RL2 (I_T2 - 2I) whatever sits across
        Rf, so the sign reverses at I_T2/2.
      - serious (the plan as first written)
      - The clamp returns the current between the inputs instead.
-     - own overload rows and the bandwidth row at the four corners
+     - own overload rows and the bandwidth row at the four corners in the CI run named in the README
    * - 21
      - The mean of two floored codes has no half LSB. A trip point at code 37.9 with no comparator offset
        gives a = b = 37 and leaves 0.9 LSB. In the high range the LSB would double.
@@ -252,5 +256,6 @@ drawn blocks and the two modes was then read by one more reviewer who had no par
      - Model inputs read X as zero. trim driven X counted as code 0 and the search walked to 63 with done
        high, iin X or unconnected read 0 A, and NaN on iin ran on.
      - minor
-     - An unknown or NaN level on a live input stops the model with an error.
+     - An unknown or NaN level on a live input (iin, clk, cmp_en, swap, trim) stops the model with an error
+       that names it.
      - a test of each input in tests/test_model.py
