@@ -488,23 +488,12 @@ from the last trial and decision of each, and when neither search is clipped it 
 the best code for the mean trip point. With a non-monotonic DAC a final output within one mean step of the
 best output also passes.
 
-The runs of `signoff sim signoff/grunion.toml sar --corner tt` at commit 71d403d and of `signoff sim
-signoff/grunion.toml flow --corner tt` at commit bb1c1a6 (the same sar_cal, testbench and model) gave:
-
-| figure | value |
-|---|---|
-| SAR bench cases, failures | 100, 0 |
-| worst residual of a swap search inside the range (monotonic DAC), from the mean trip point | 0.95 mean step |
-| reset test, calibrations and unknown outputs | 8, 0 |
-| routed cells (taps left out), flip-flops | 177, 32 |
-| routing DRC and antenna violations | 0 |
-| worst setup slack, ss_100C_1v60 | 0.68 ns |
-| worst hold slack, ff_n40C_1v95 | 0.17 ns |
-| gate-level cases, failures | 100, 0 |
-
-The swap search took sar_cal from 72 to 177 cells and from 21 to 32 flip-flops. Its worst setup path runs
-from cmp through the decision and the adder of the rounded mean into trim, within the 6 ns that cmp leaves
-before the falling edge, so the setup slack fell from 1.75 to 0.68 ns.
+The sar and flow rows of the results tables give the failures, the unknown outputs, the violations and the
+slack. In the same run the SAR bench's worst swap search inside the range ended 0.95 of a mean step from its
+mean trip point, the reset test ran 8 calibrations, and the routed sar_cal had 245 cells (taps left out) and
+32 flip-flops, against 72 and 21 with the single search alone. The worst setup path runs from cmp through the
+decision into trim. Both candidates of the rounded mean are summed from flops, so that cmp only selects one,
+and the SDC gives cmp 5 ns after the rising edge, which the comp_delay row holds.
 
 Two planted logic faults are caught by the SAR bench: a search that stops one decision early
 (sar_five_decisions) fails every case, and a second search whose decision is left uninverted
