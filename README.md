@@ -93,28 +93,12 @@ signoff/grunion.toml ended in SIGNOFF OPEN. Checks: lock pass, spec open, faults
 - overload_pin_high (pending): 2.0624 V (at most 1.98) at ff_cold; 4 values from 1.7034 to 2.0624, 1 outside. Pending: unmet at ff_cold after three attempts (the input clamp at 24 um, a weaker clamp, and a second diode pair across the stage 1 outputs at 16 and 40 um, which reached 2.00 and 1.99 V on the schematic): best 2.062 V. outp is above the 1.98 V supply for about 0.4 ns after the 2 mA pulse ends, because Cc carries stage 1's return from saturation into a stage 2 output whose pair device is still off. Over the DC sweep alone the pins stay at 1.957 V (row overload_dc_pin_high, met)
 <!-- END RESULTS -->
 
-The core's own configuration, tia_core.toml, passed DRC in KLayout's and Magic's decks, LVS and extraction in
-the same run, with the input clamp drawn. The noise figure comes from .noise with the comparator's clock
-stopped. With 10 seeds at each corner, the comparator's offsets run from -2.2 to +1.9 mV, and the 40
-calibrations ended on codes 25 to 40 of 0 to 63. The swap search leaves at most 0.62 mV (ss_cold) where the
-single search of the first cut left 4.60 mV (ff_cold, CI run of 2c0b983). doc/montecarlo.md gives the same
-calibration on 200 further seeds.
-
-The model's HD3 at 100 MHz is within 0.85 to 1.49 dB of the extracted lane's. The SAR bench's 100
-calibrations around the model, half of them in swap mode, and the reset test counted no failure and no
-unknown output. The routed sar_cal has 245 cells and 32 flip-flops, no routing DRC or antenna violation,
-1.40 ns of setup slack at ss_100C_1v60 and 0.17 ns of hold slack at ff_n40C_1v95, and passes the same 100
-calibrations with the kit's cell models. The five planted faults were caught: the open start-up kick by
-startup, the crossed DAC bit drivers, the five-decision search and the uninverted second search by sar_bench
-(in grunion.toml), and the strapped Rf unit by LVS (in tia_core.toml).
-
-We hold the extracted core to aims beyond the limits at every locked corner and crossing: transimpedance at
-least 68.5 dBohm, bandwidth at least 275 MHz and every phase margin at least 55 degrees. The input clamp's
-capacitance costs the bandwidth aim. It is missed at ss_hot (274.1 MHz) and at the sf, 1.62 V, 85 C,
-high-resistance crossing (269.9 MHz), while the specification's 250 MHz holds everywhere. The transimpedance
-aim holds (68.54 dBohm at the ss, 1.62 V, -40 C, low-resistance crossing), and so do the margins, the
-narrowest being the main loop at ff_cold (55.5 degrees) and at the tt, 1.98 V, -40 C, low-resistance crossing
-(55.6 degrees). The datasheet compares these figures with those before the clamp and the crossbar.
+The five planted faults were caught: the open start-up kick by startup, the crossed DAC bit drivers, the
+five-decision search and the uninverted second search by sar_bench (in grunion.toml), and the strapped Rf
+unit by LVS (in tia_core.toml), which also passed DRC in KLayout's and Magic's decks and extraction in the
+same run. The datasheet gives the rest of the run: the calibration codes and the comparator's offsets, the
+logic's cells, the aims beyond the limits, and the figures before the clamp and the crossbar.
+doc/montecarlo.md gives the calibration on 200 further seeds.
 
 ## Model in a chip simulation
 

@@ -371,8 +371,17 @@ The clamp's capacitance between the inputs costs 5 to 8% of bandwidth and about 
 margin, and the loop gain it takes at 100 MHz costs 0.7 to 1.5 dB of HD3. A run with the clamp alone, at
 commit 1eedc87 before the crossbar, gave 273.9 MHz at ss_hot and 55.7 degrees at ff_cold, so the crossbar's
 own cost is under 1 MHz and 0.3 degrees. The noise falls by about 1 nA, because the halved DAC current makes
-less noise. Against the aims, bandwidth is missed at ss_hot and sf_hot_rhigh, and the main
-loop keeps at least 55.5 degrees.
+less noise.
+
+We hold the extracted core to aims beyond the limits at every locked corner and crossing: transimpedance at
+least 68.5 dBohm, bandwidth at least 275 MHz and every phase margin at least 55 degrees. The clamp's
+capacitance costs the bandwidth aim, which is missed at ss_hot and at sf_hot_rhigh, while the
+specification's 250 MHz holds everywhere. The transimpedance and margin aims hold. The narrowest margin is
+the main loop's, at ff_cold and tt_cold_rlow.
+
+In the same run the comparator's offsets ran from -2.2 to +1.9 mV over the 40 seeds of the four corners, and
+the 40 calibrations ended on codes 25 to 40 of 0 to 63. The swap search leaves at most 0.62 mV, where the
+single search of the CI run of 2c0b983 left 4.60 mV.
 
 
 ## Real-number model
