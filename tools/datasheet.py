@@ -101,7 +101,8 @@ def new_figure(rows=1, columns=1, **options):
     return plt.subplots(rows, columns, figsize=SIZE, dpi=100, **options)
 
 
-def save(figure, path):
+def write_png(figure, path):
+    """Writes the figure as a palette PNG and returns its size in bytes."""
     # Antialiased lines give the PNG thousands of colours; a 128-colour palette keeps it
     # under 100 kB with no visible loss.
     buffer = io.BytesIO()
@@ -109,7 +110,11 @@ def save(figure, path):
     plt.close(figure)
     buffer.seek(0)
     Image.open(buffer).convert("RGB").quantize(colors=128).save(path, optimize=True)
-    size = path.stat().st_size
+    return path.stat().st_size
+
+
+def save(figure, path):
+    size = write_png(figure, path)
     if size > LARGEST_PNG:
         print(f"datasheet: {path} is {size // 1000} kB")
 

@@ -1,6 +1,5 @@
 import argparse
 import csv
-import io
 import math
 import re
 import shlex
@@ -17,10 +16,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 from matplotlib.ticker import MaxNLocator  # noqa: E402
-from PIL import Image  # noqa: E402
+
+from datasheet import LARGEST_PNG, write_png  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-LARGEST_PNG = 100_000
 SIZE = (12, 4)  # inches at 100 dpi
 
 
@@ -595,13 +594,7 @@ def draw(sweeps, commit, path):
     figure.suptitle(f"Mismatch sweeps at commit {commit}", fontsize=10)
     figure.tight_layout()
 
-    # A palette of 128 colours keeps the file small with no visible loss.
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png", dpi=100, metadata={"Software": None})
-    plt.close(figure)
-    buffer.seek(0)
-    Image.open(buffer).convert("RGB").quantize(colors=128).save(path, optimize=True)
-    size = path.stat().st_size
+    size = write_png(figure, path)
     if size > LARGEST_PNG:
         raise MonteCarloError(f"{path} is {size // 1000} kB, above {LARGEST_PNG // 1000} kB")
 
