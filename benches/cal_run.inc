@@ -1,12 +1,18 @@
 .include spice/grunion_rx.sp
 .include benches/sar_cosim.inc
 
+* CLOCK
+* The datasheet's clock range is shown by runs with other periods and duties (--at).
+.param clk_period = 20n
+.param clk_duty = 0.5
+.csparam clk_period = {clk_period}
+
 * SUPPLY UP, RESET RELEASED AFTER THE OPERATING POINT
 vsupply vdd 0 {vdd}
 vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 
 * CLOCK THROUGH ITS SOURCE RESISTANCE
-vclk clk_src 0 pulse(0 {vdd} 20n 100p 100p 9.9n 20n)
+vclk clk_src 0 pulse(0 {vdd} 20n 100p 100p {clk_duty*clk_period - 100p} {clk_period})
 rclk clk_src clk 50
 
 * PHOTODIODES DARK
@@ -21,8 +27,9 @@ xsar rst_n clk cmp cal_swap trim5 trim4 trim3 trim2 trim1 trim0 cmp_en swap done
 .control
 set num_threads=1
 save outp outn cmp_en done trim5 trim4 trim3 trim2 trim1 trim0
-* done rises about 1 us after reset in the swapped search, 0.8 us in the single one
-tran 50p 1150n 0 50p
+* done rises on the 50th falling edge after reset in the swapped search, the 40th in the single one
+let t_stop = 20n + 56.5*clk_period
+tran 50p $&t_stop 0 50p
 
 * UNTRIMMED: RESET CODE, JUST BEFORE THE COMPARATOR IS ENABLED
 let vdiff = v(outp) - v(outn)
