@@ -27,11 +27,8 @@ module grunion_rx_eye_tb #(
   sar_cal sar (.clk(clk), .rst_n(rst_n), .cmp(cmp), .cal_swap(1'b1), .trim(trim), .cmp_en(cmp_en),
                .swap(swap), .done(done));
 
-  // sar_cal's flops take their reset state only on the first falling edge, so the model sees
-  // that state directly while rst_n is low.
   grunion_rx_model #(.STEP_PS(STEP_PS)) dut (
-    .iin(iin), .clk(clk), .cmp_en(rst_n ? cmp_en : 1'b0), .swap(rst_n ? swap : 1'b0),
-    .trim(rst_n ? trim : 6'd32), .vout(vout), .cmp(cmp));
+    .iin(iin), .clk(clk), .cmp_en(cmp_en), .swap(swap), .trim(trim), .vout(vout), .cmp(cmp));
 
   always #HALF_PS clk = ~clk;
   initial #RELEASE_PS rst_n = 1'b1;

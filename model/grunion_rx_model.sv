@@ -2,7 +2,8 @@
 `timescale 1ps/1fs
 
 module grunion_rx_model #(
-  parameter int STEP_PS = 10  // fixed integration step
+  parameter int STEP_PS     = 10,         // fixed integration step
+  parameter int KNOWN_BY_PS = 1_000_000   // latest start: every logic input known by then
 ) (
   // Left unconnected, iin reads NaN and stops the model, where a bare real port would read 0 A
   input  real        iin = $bitstoreal(64'h7ff8_0000_0000_0001),  // A, into inp and out of inn
@@ -164,27 +165,40 @@ module grunion_rx_model #(
   initial cmp = 1'b0;
 
   always @(posedge clk or negedge cmp_en) begin
-    if (!cmp_en)    cmp <= 1'b0;
-    else if (!swap) cmp <= vout > cmp_offset;
-    else            cmp <= -vout > -cmp_offset_swap;
+    if (!running || !cmp_en) cmp <= 1'b0;
+    else if (!swap)          cmp <= vout > cmp_offset;
+    else                     cmp <= -vout > -cmp_offset_swap;
   end
 
   // UNKNOWN INPUTS
   // An unknown level would otherwise read as 0 (a trim of X counts as code 0), so the model stops.
   // iin - iin is 0 for a finite current and NaN for NaN or infinity.
   task check_logic_inputs;
-    if ($isunknown(clk))    $fatal(1, "grunion_rx_model: clk is unknown (%b) at %0t", clk, $time);
-    if ($isunknown(cmp_en)) $fatal(1, "grunion_rx_model: cmp_en is unknown (%b) at %0t", cmp_en, $time);
-    if ($isunknown(swap))   $fatal(1, "grunion_rx_model: swap is unknown (%b) at %0t", swap, $time);
-    if ($isunknown(trim))   $fatal(1, "grunion_rx_model: trim is unknown (%b) at %0t", trim, $time);
+    if ($isunknown(clk))    $fatal(1, "grunion_rx_model: clk is unknown (%b) at %0d ps", clk, $time);
+    if ($isunknown(cmp_en)) $fatal(1, "grunion_rx_model: cmp_en is unknown (%b) at %0d ps", cmp_en, $time);
+    if ($isunknown(swap))   $fatal(1, "grunion_rx_model: swap is unknown (%b) at %0d ps", swap, $time);
+    if ($isunknown(trim))   $fatal(1, "grunion_rx_model: trim is unknown (%b) at %0d ps", trim, $time);
   endtask
 
+  // Icarus 13 calls a concatenation of 1-bit and 6-bit operands unknown even when it is known,
+  // so each input is tested alone.
+  function bit logic_unknown();
+    logic_unknown = $isunknown(clk) || $isunknown(cmp_en) || $isunknown(swap) || $isunknown(trim);
+  endfunction
+
   task stop_on_iin;
-    $fatal(1, "grunion_rx_model: iin is not a finite number (%g) at %0t", iin, $time);
+    $fatal(1, "grunion_rx_model: iin is not a finite number (%g) at %0d ps", iin, $time);
   endtask
 
   always @(clk or cmp_en or swap or trim)
     if (running) check_logic_inputs();
+
+  // A run that ends before the model has started fails as well, rather than leave vout at NaN
+  // unnoticed.
+  final
+    if (!running)
+      $fatal(1, "grunion_rx_model: the run ended at %0d ps, before the model started %s",
+             $time, $sformatf("(clk %b, cmp_en %b, swap %b, trim %b)", clk, cmp_en, swap, trim));
 
   // COEFFICIENT FILE
   task read_coefficients;
@@ -300,9 +314,22 @@ module grunion_rx_model #(
 
     read_coefficients();
     h = STEP_PS * 1e-12;
+    vout = $bitstoreal(64'h7ff8_0000_0000_0001);
+
+    // POWER-UP
+    // sar_cal's flops take their reset values late in time 0, or at its first falling clock
+    // edge, so the model starts at the first step at which every logic input is known. It
+    // stops if one is still unknown at KNOWN_BY_PS, and vout reads NaN until it starts.
+    #0;
+    while (logic_unknown()) begin
+      if ($time >= KNOWN_BY_PS) begin
+        $display("grunion_rx_model: a logic input is still unknown at KNOWN_BY_PS");
+        check_logic_inputs();
+      end
+      #(STEP_PS);
+    end
 
     vi = 0.0;  vm = 0.0;  vo = 0.0;  vc = 0.0;
-    #0;
     running = 1;
     check_logic_inputs();
     if (!(iin - iin == 0.0)) stop_on_iin();
@@ -338,7 +365,7 @@ module grunion_rx_model #(
                     0.5 * (f_comp_old + f_comp) - c_comp * (vc - vc_old) / h);
         if (largest_change() < 1e-9) break;
       end
-      if (largest_change() >= 1e-9) $fatal(1, "grunion_rx_model: Newton step did not converge at %0t", $time);
+      if (largest_change() >= 1e-9) $fatal(1, "grunion_rx_model: Newton step did not converge at %0d ps", $time);
       vout = vo;
     end
   end

@@ -14,7 +14,9 @@ import tia_fit  # noqa: E402
 import model_bench  # noqa: E402
 
 NOMINAL = ROOT / "tests" / "cases" / "model_nominal.coef"
+TYPICAL = ROOT / "tests" / "cases" / "model_tt.coef"
 INPUTS_TB = ROOT / "tests" / "cases" / "model_inputs_tb.sv"
+SAR_TB = ROOT / "tests" / "cases" / "model_sar_tb.sv"
 
 
 def nominal():
@@ -238,7 +240,6 @@ def test_clean_inputs_run(inputs_images):
 
 
 @pytest.mark.parametrize("broken, message", [
-    ("trim_start", "trim is unknown"),
     ("trim", "trim is unknown"),
     ("iin_nan", "iin is not a finite number"),
     ("iin_inf", "iin is not a finite number"),
@@ -247,9 +248,16 @@ def test_clean_inputs_run(inputs_images):
     ("swap", "swap is unknown"),
 ])
 def test_broken_input_stops_the_model(inputs_images, broken, message):
+    # every break comes after the model has started and printed vout
     run, values = run_inputs(inputs_images[0], f"+break={broken}")
-    assert run.returncode != 0 and "ran" not in values
+    assert run.returncode != 0 and "ran" not in values and "vout" in values
     assert message in run.stdout + run.stderr
+
+
+def test_trim_never_known_stops_the_model(inputs_images):
+    run, values = run_inputs(inputs_images[0], "+break=trim_start")
+    assert run.returncode != 0 and "vout" not in values
+    assert "trim is unknown (xxxxxx) at 50000 ps" in run.stdout + run.stderr
 
 
 @pytest.mark.parametrize("open_port, message", [(1, "iin is not a finite number"), (2, "swap is unknown")])
@@ -271,3 +279,56 @@ def test_comparator_decides_on_minus_vout_when_swapped(inputs_images, current):
     assert (values["cmp_swap0"], values["cmp_swap1"]) == (1, 1)
     _, values = run_inputs(inputs_images[0], f"+iin={current}", f"+offset={above}", f"+offset_swap={below}")
     assert (values["cmp_swap0"], values["cmp_swap1"]) == (0, 0)
+
+
+# SAR_CAL WIRED STRAIGHT TO THE MODEL
+@pytest.fixture(scope="module")
+def sar_images(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sar")
+    images = {}
+    for reset, known_by in ((0, None), (1, None), (1, 3_000_000)):
+        image = folder / f"sar_{reset}_{known_by}.vvp"
+        settings = [f"-Pmodel_sar_tb.RESET={reset}"]
+        if known_by is not None:
+            settings.append(f"-Pmodel_sar_tb.KNOWN_BY_PS={known_by}")
+        sources = [ROOT / "model" / "grunion_rx_model.sv", ROOT / "rtl" / "sar_cal.sv", SAR_TB]
+        subprocess.run(["iverilog", "-g2012", *settings, "-o", str(image), *map(str, sources)], check=True,
+                       timeout=120)
+        images[reset, known_by] = image
+    return images
+
+
+def run_sar(image, *plusargs):
+    run = subprocess.run(["vvp", "-n", str(image), f"+coefficients={TYPICAL}", *plusargs],
+                         capture_output=True, text=True, timeout=60)
+    return run, printed(run.stdout)
+
+
+@pytest.mark.parametrize("reset, first_step", [(0, 100), (1, 20_100)])
+def test_sar_cal_wired_straight_calibrates(sar_images, reset, first_step):
+    # Driven low at time 0, rst_n resets sar_cal after the model's first look; low from its
+    # declaration, it resets sar_cal only at the first falling clock edge (20 ns).
+    run, values = run_sar(sar_images[reset, None])
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert values["start_ps"] == first_step
+    assert 1_000_000 < values["done_ps"] < 1_100_000
+    assert values["code"] == 31
+    assert abs(values["vout_mv"]) < 0.45  # one LSB
+
+
+def test_sar_cal_never_known_stops_at_the_bound(sar_images):
+    run, values = run_sar(sar_images[1, None], "+stopped_clock")
+    assert run.returncode != 0 and "start_ps" not in values and "code" not in values
+    assert "cmp_en is unknown (x) at 1000000 ps" in run.stdout + run.stderr
+
+
+def test_run_ending_before_start_fails(sar_images):
+    run, values = run_sar(sar_images[1, 3_000_000], "+stopped_clock")
+    assert run.returncode != 0 and "start_ps" not in values
+    assert "ended at 2000000 ps, before the model started (clk 0, cmp_en x," in run.stdout + run.stderr
+
+
+def test_sar_cal_unknown_after_start_stops(sar_images):
+    run, values = run_sar(sar_images[0, None], "+unknown_at=500000")
+    assert run.returncode != 0 and values["start_ps"] == 100 and "code" not in values
+    assert "trim is unknown" in run.stdout + run.stderr and "at 500000 ps" in run.stdout + run.stderr

@@ -2,7 +2,8 @@
 `timescale 1ps/1fs
 
 module model_inputs_tb #(
-  parameter int OPEN = 0  // 1 leaves iin unconnected, 2 leaves swap unconnected
+  parameter int OPEN        = 0,       // 1 leaves iin unconnected, 2 leaves swap unconnected
+  parameter int KNOWN_BY_PS = 50_000   // within the run, so an input never known stops the model
 );
 
   real        iin = 0.0;
@@ -15,13 +16,13 @@ module model_inputs_tb #(
 
   generate
     if (OPEN == 1) begin : model
-      grunion_rx_model #(.STEP_PS(100)) dut (
+      grunion_rx_model #(.STEP_PS(100), .KNOWN_BY_PS(KNOWN_BY_PS)) dut (
         .clk(clk), .cmp_en(cmp_en), .swap(swap), .trim(trim), .vout(vout), .cmp(cmp));
     end else if (OPEN == 2) begin : model
-      grunion_rx_model #(.STEP_PS(100)) dut (
+      grunion_rx_model #(.STEP_PS(100), .KNOWN_BY_PS(KNOWN_BY_PS)) dut (
         .iin(iin), .clk(clk), .cmp_en(cmp_en), .trim(trim), .vout(vout), .cmp(cmp));
     end else begin : model
-      grunion_rx_model #(.STEP_PS(100)) dut (
+      grunion_rx_model #(.STEP_PS(100), .KNOWN_BY_PS(KNOWN_BY_PS)) dut (
         .iin(iin), .clk(clk), .cmp_en(cmp_en), .swap(swap), .trim(trim), .vout(vout), .cmp(cmp));
     end
   endgenerate

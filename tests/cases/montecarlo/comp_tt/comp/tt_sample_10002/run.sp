@@ -1,2 +1,0 @@
-* run at tt
-.option seed=10002

@@ -112,8 +112,15 @@ vvp -n a.out +coefficients=build/signoff/grunion.sim.model/spec/model/ss_hot/coe
 
 `signoff sim signoff/grunion.toml model --corner C` writes the coefficient file of corner C as
 build/signoff/grunion.sim.model/spec/model/C/coefficients.txt, and tests/cases/model_tt.coef is one from tt.
-A chip testbench must hold cmp_en and swap low and trim at 32 while rst_n is low, because sar_cal's outputs
-are unknown until its first falling clock edge and the model stops on an unknown input.
+
+sar_cal's outputs are wired straight to the model's trim, cmp_en and swap, with no logic between them. The
+model starts at the first time step at which clk, cmp_en, swap and trim are all known. With rst_n driven low
+at time 0 that is one step later, because sar_cal takes its reset values late in time 0, and with rst_n low
+from its declaration it is the step after sar_cal's first falling clock edge. vout reads NaN until the model
+starts. An input that is still unknown 1 us after time 0 stops the model with an error that names it (the
+parameter KNOWN_BY_PS sets that bound), and a run that ends before the model has started fails as well. Once
+the model has started, an unknown logic input stops it at once. tests/cases/model_sar_tb.sv is such a
+testbench, and tests/test_model.py runs it with both kinds of reset.
 
 ### Time step
 
