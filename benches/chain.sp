@@ -21,9 +21,17 @@ cpd_n inn 0 200f
 xdut inp inn outp outn clk cmp_en swap trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 grunion_rx
 xsar rst_n clk cmp cal_swap trim5 trim4 trim3 trim2 trim1 trim0 cmp_en swap done sar_cal_logic
 
+* DAC UNIT REPLICA
+* One unit sink outside the lane turns the DAC reference ndac into a unit current. Its gate takes
+* ndac through a unity-gain copy, so the 3 pF reference node carries no extra load.
+erep_gate rep_gate 0 xdut.xlane.ndac 0 1
+brep_drain rep_drain 0 v = (v(inp) + v(inn))/2
+vrep_sense rep_drain rep_sink 0
+xrep rep_sink rep_gate 0 0 sky130_fd_pr__nfet_01v8 w=0.5 nf=1 l=8 ad=0.15 as=0.15 pd=2 ps=2 ; as xunit5_1 of trim_dac
+
 .control
 set num_threads=1
-save outp outn cmp_en done rst_n trim5 trim4 trim3 trim2 trim1 trim0
+save outp outn cmp_en done rst_n trim5 trim4 trim3 trim2 trim1 trim0 clk rep_gate vrep_sense#branch
 tran 20p 1.95u 0 20p
 
 * CALIBRATION RESULT, 100 NS AFTER DONE
@@ -42,5 +50,7 @@ set wr_vecnames
 wrdata chain_wave.txt v(outp)-v(outn) v(done)
 let cm = (v(outp) + v(outn))/2
 wrdata chain_settle.txt cm vdiff v(cmp_en) v(rst_n)
+let unit = i(vrep_sense)
+wrdata chain_dac.txt v(clk) v(cmp_en) unit v(rep_gate)
 .endc
 .end
