@@ -106,7 +106,7 @@ MC_SAMPLES ?=
 MC_FOLDER := build/montecarlo
 MC_INPUTS := Makefile signoff spice benches rtl layout tools/merge_fingers.py
 MC_SWEEPS := cal_tt:cal:tt:100 cal_ss_cold:cal:ss_cold:50 cal_ff_cold:cal:ff_cold:50 \
-	cal_single_tt:cal_single:tt:100 comp_tt:comp:tt:200
+	cal_single_tt:cal_single:tt:100 comp_swap_tt:comp_swap:tt:200
 
 montecarlo: all
 	@rm -rf $(MC_FOLDER) && mkdir -p $(MC_FOLDER)

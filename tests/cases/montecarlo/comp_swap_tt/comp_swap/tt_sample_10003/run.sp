@@ -1,0 +1,2 @@
+* run at tt
+.option seed=10003
