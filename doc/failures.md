@@ -169,9 +169,23 @@ now runs at 250 ps, and its limit is 10 minutes.
 
 ## Chip testbench stopped at time 0
 Once the model stops on an unknown input, a testbench that wired sar_cal straight to the model stopped at
-time 0 with cmp_en unknown. sar_cal's flops take their reset state only on the first falling clock edge, so
-its outputs are unknown until then. The eye testbench holds cmp_en and swap low and trim at 32 while rst_n is
-low, and the README says a chip testbench must do the same.
+time 0 with cmp_en unknown. With rst_n driven low at time 0, sar_cal's flops take their reset values later
+in time 0 than the model's first check, and with rst_n low from its declaration they take them only at the
+first falling clock edge. The model now starts at the first time step at which every logic input is known
+and stops if one is still unknown at KNOWN_BY_PS (1 us), so the eye testbench no longer holds sar_cal's
+outputs while rst_n is low.
+
+## Model start never found with every input known
+The first version of that start waited while $isunknown of the concatenation of clk, cmp_en, swap and trim
+was true, and it waited until the bound with every input known. Icarus 13 returns 1 for a concatenation of 1-bit and 6-bit
+operands whatever their values, while it gives the right answer for each operand alone. The model tests each
+input on its own, and the power-up tests check the step at which it starts.
+
+## DAC reference probe on a new node
+The first chain run with the DAC replica failed its operating point with a singular matrix at
+xdut.xlane.xbias.ndac. ndac is a port of beta_bias, so the flattened net is xdut.xlane.ndac, and an element
+that names the inner path of a port creates a new node that nothing drives. The replica's gate copy now
+reads xdut.xlane.ndac.
 
 ## Output reversed by an input overload
 A DC sweep of the differential input at ss_hot peaked at 537 mV at 160 uA, crossed zero at 595 uA and
