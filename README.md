@@ -150,7 +150,7 @@ make chain       # the whole lane at tt: calibration code, residual offset, bit 
 make flow        # sar_cal through the stock OpenROAD flow into build/flow, with its slack and violations
 make eye         # the model's eye opening at three time steps, in a chip-style testbench
 make crossings   # every crossing of process, supply, temperature and passives, outside CI
-make montecarlo  # mismatch sweeps of cal, cal_single and comp outside CI, then doc/montecarlo.md
+make montecarlo  # mismatch sweeps of cal, cal_single and comp_swap outside CI, then doc/montecarlo.md
 make test        # unit tests, the pending list, then signoff run on each configuration in signoff/
 make datasheet   # after make test: the results tables of doc/datasheet.md and this file, and the plots
 ```

@@ -413,14 +413,16 @@ by default) under `timescale 1ps/1fs`, with a Newton step for the polynomials. I
 the step's end, so a source should change it between steps. It stops with $fatal when its coefficient file
 is missing or has a garbled, unknown or missing key, and when an input is unknown or not a number:
 
-- clk, cmp_en, swap or trim unknown (x or z) at the operating point or at any change after it,
-- iin NaN or infinite at any step, or left unconnected (it then reads NaN).
+- clk, cmp_en, swap or trim unknown (x or z) at any change after the model has started, or still unknown
+  at KNOWN_BY_PS (1 us by default),
+- iin NaN or infinite at any step, or left unconnected (it then reads NaN),
+- a run that ends before the model has started.
 
 The message names the input. A real port cannot carry x, so an unknown logic value converted to a real in
-the chip's own testbench arrives as 0 A and cannot be seen. sar_cal's flops take their reset state only on
-the first falling clock edge, so a chip testbench that wires sar_cal straight to the model stops at time 0.
-It must hold cmp_en and swap low and trim at 32 while rst_n is low, as model/grunion_rx_eye_tb.sv does.
-The README gives the commands for a chip simulation, where the coefficient files are written and what the
+the chip's own testbench arrives as 0 A and cannot be seen. The model starts, with its operating point, at
+the first step at which every logic input is known, and vout reads NaN before that. sar_cal takes its reset
+values late in time 0, or at its first falling clock edge when rst_n is low from its declaration, so its
+outputs are wired straight to the model with no logic between them, as model/grunion_rx_eye_tb.sv does. The README gives the commands for a chip simulation, where the coefficient files are written and what the
 time step costs.
 
 The coefficient file is written by the model bench at the corner it is run at. Its keys are the reals at
