@@ -4,14 +4,18 @@
 * swap high hands inp to the minus side of the pair and inn to the plus side, so a second search
 * with the decision inverted sees the comparator's own offset with the opposite sign. The input
 * common mode is 1.2 to 1.55 V, which an NMOS switch with its gate at vdd cannot pass at 1.62 V.
+* When the tail turns on, the pair's gate charge flows in through the two conducting switches, and
+* their on-resistance mismatch turns that common-mode current into an offset of their own, which
+* the swap does not cancel because the other state uses the other two. That mismatch falls as
+* W^-1.5, so the switches are four times the width their settling needs.
 xswd_p1 swap_b swap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 nf=1 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum inverter, swap is static
 xswd_n1 swap_b swap vss vss sky130_fd_pr__nfet_01v8 w=0.42 nf=1 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum inverter
 xswd_p2 swap_d swap_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 nf=1 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matches xswd_p1, so both switch phases see one inverter delay apart
 xswd_n2 swap_d swap_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 nf=1 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; matches xswd_n1
-xsw_pp inp swap_d gp vdd sky130_fd_pr__pfet_01v8_lvt w=8 nf=2 l=0.35 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 0.95 kOhm at ss_cold and 1.2 V, under 0.1 ns with the pair's gates, shared drain on the TIA output for less load
-xsw_nn inn swap_d gn vdd sky130_fd_pr__pfet_01v8_lvt w=8 nf=2 l=0.35 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; matches xsw_pp
-xsw_pn inp swap_b gn vdd sky130_fd_pr__pfet_01v8_lvt w=8 nf=2 l=0.35 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; matches xsw_pp
-xsw_np inn swap_b gp vdd sky130_fd_pr__pfet_01v8_lvt w=8 nf=2 l=0.35 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; matches xsw_pp
+xsw_pp inp swap_d gp vdd sky130_fd_pr__pfet_01v8_lvt w=32 nf=8 l=0.35 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 250 Ohm at ss_cold and 1.2 V, a - b under 0.15 mV where 8 um left 0.97 mV, drains on the TIA side for less load
+xsw_nn inn swap_d gn vdd sky130_fd_pr__pfet_01v8_lvt w=32 nf=8 l=0.35 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; matches xsw_pp
+xsw_pn inp swap_b gn vdd sky130_fd_pr__pfet_01v8_lvt w=32 nf=8 l=0.35 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; matches xsw_pp
+xsw_np inn swap_b gp vdd sky130_fd_pr__pfet_01v8_lvt w=32 nf=8 l=0.35 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; matches xsw_pp
 
 * CLOCK GATE
 xgate_pa clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 nf=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the NAND drives one inverter only

@@ -224,3 +224,36 @@ tt). At the same time the swap search's rounded mean had put an adder between cm
 slack at ss_100C_1v60 had fallen from 1.75 to 0.68 ns, so a larger budget for cmp would have left none. Both
 candidate means are now summed from flops and cmp only selects one, and the SDC gives cmp 5 ns, which the
 comp_delay row holds at every corner. The setup slack is 1.40 ns with the 5 ns budget.
+
+## Comparator trip point moved by the swap
+With 8 um crossbar switches the comp_swap bench found the trip point with swap high up to 1.55 mV away from
+the trip point with swap low (schematic, ss_cold, seeds 100010001 to 100010010 of `signoff sim ... comp_swap
+--seed 10001`; the same draws at 32 um in the last column below), so half of that stayed in the calibrated
+output. The switches carry no DC current, so the difference is dynamic. On the worst draw (a - b = 1.55 mV) a
+transient of the comparator alone at its trip point in each state shows the cause: when the tail turns on,
+the pair's gate charge pulls gp and gn down together by 72 mV within 0.3 ns, and that common-mode current
+flows in through the two conducting switches. Their on-resistances at the operating point were 916 and 902
+Ohm with swap low (xsw_pp to gp, xsw_nn to gn) and 904 and 911 Ohm with swap high (xsw_np to gp, xsw_pn to
+gn): a gp-minus-gn difference of +13.7 Ohm in one state and -6.7 Ohm in the other, mostly from xsw_pp, whose
+threshold sat 8 mV above the others. About 80 uA of common-mode current through those differences moved gp -
+gn during the integration by -1.0 mV more with swap low than with swap high (at 0.4 ns after the clock edge),
+the size and sign of a - b. The swap cannot cancel it, because each state uses its own two switches.
+
+The resistance difference scales as the threshold mismatch, which falls as the square root of the area, over
+the overdrive, times the resistance, which falls as the width: as W^-1.5 at one length. The switches are now
+32 um in 8 fingers at the same 0.35 um length, 250 Ohm at ss_cold, and the same draws moved by at most 0.185
+mV:
+
+| seed | 8 um, a - b in mV | 32 um, a - b in mV |
+|---|---|---|
+| 100010001 | 0.435 | 0.055 |
+| 100010004 | -1.015 | -0.125 |
+| 100010007 | 1.553 | 0.185 |
+| 100010008 | -1.245 | -0.145 |
+
+Each of these draws fell by a factor of 7.9 to 8.6, close to the eight that W^-1.5 gives for four times
+the width. The wider switches add their channel to the TIA
+outputs, but on the extracted core the lane's bandwidth at ss_hot went from 274.1 to 275.3 MHz and pm_main at
+ff_cold from 55.5 to 54.7 degrees (`signoff sim signoff/grunion.toml ac --corner ss_hot` and `loop --corner
+ff_cold`), so the load was taken as it is instead of a charge reservoir on gp and gn, which would load the
+outputs through the switches as well.
