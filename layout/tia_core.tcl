@@ -27,6 +27,9 @@ set rf_l 6.4
 set clamp_w 24
 set clamp_l 0.15
 set clamp_nf 4
+set limit_w 18
+set limit_l 0.15
+set limit_nf 6
 set sense1_l 51.9
 set sense2_l 41.3
 
@@ -494,6 +497,18 @@ proc pair_rows {name w nf l y0} {
 set p1_y0 [expr {$l1_top + 3.0}]
 lassign [pair_rows p1 $pair1_w $pair1_nf $pair1_l $p1_y0] p1_c p1_dx p1_dwide p1_wide p1_top
 
+# STAGE 1 LIMIT
+# In the first pair row beyond the mid and source columns of the pair: limit_p on the right,
+# limit_n its mirror image on the left. Their rings sit on the row's vss rails.
+set limit_params [list w [fingers $limit_w $limit_nf] l $limit_l nf $limit_nf viagb 100 viagt 100]
+lassign [size_of $nlvt {*}$limit_params] limit_wide
+set limit_x [expr {$p1_dx + $p1_dwide / 2.0 + 2.4 + $limit_wide / 2.0}]
+device limit_p $nlvt $limit_x $p1_y0 bottom {*}$limit_params
+device limit_n $nlvt -$limit_x $p1_y0 bottom {*}$limit_params
+select cell limit_n
+sideways
+select clear
+
 # ROW RS: SOURCE RESISTORS
 # xrsp units outside, xrsn units inside.
 set r5_pitch [expr {[lindex [size_of $res5 l $rs1_l] 0] + $gap}]
@@ -768,8 +783,23 @@ gate_riser p1_a1 [expr {-$p1_c - $gate_d}] $y_inp_ch
 gate_riser p1_a2 [expr {$p1_c + $gate_d}] $y_inp_ch
 gate_riser p1_b1 [expr {$p1_c - $gate_d}] $y_inn_ch
 gate_riser p1_b2 [expr {-$p1_c + $gate_d}] $y_inn_ch
-hwire metal2 $y_inp_ch [expr {-$p1_c - $gate_d}] [expr {max($p1_c + $gate_d, $foot(rf2_n))}]
-hwire metal2 $y_inn_ch [expr {min(-$p1_c + $gate_d, $foot(rf2_p))}] [expr {$p1_c - $gate_d}]
+hwire metal2 $y_inp_ch [expr {-$p1_c - $gate_d}] $limit_x
+hwire metal2 $y_inn_ch -$limit_x [expr {$p1_c - $gate_d}]
+
+# Stage 1 limit: mid strips onto the first row's mid straps, gates down to the input tracks
+set yc [strip_mid p1_a1]
+set y_midn [expr {$yc + 0.35}]
+set y_midp [expr {$yc + 1.05}]
+set xs [sd_vias limit_p 0 $y_midn]
+hwire metal2 $y_midn $x_mid [tcl::mathfunc::max {*}$xs]
+set xs [sd_vias limit_p 1 $y_midp]
+hwire metal2 $y_midp 0 [tcl::mathfunc::max {*}$xs]
+set xs [sd_vias limit_n 0 $y_midp]
+hwire metal2 $y_midp [tcl::mathfunc::min {*}$xs] -$x_mid
+set xs [sd_vias limit_n 1 $y_midn]
+hwire metal2 $y_midn [tcl::mathfunc::min {*}$xs] 0
+gate_riser limit_p $limit_x $y_inp_ch
+gate_riser limit_n -$limit_x $y_inn_ch
 
 # ROW RS WIRING
 set y_rs_sp [expr {[lindex [end_centre rs_p1 bottom] 1] - 0.45}]
