@@ -201,7 +201,39 @@ swing into a stage 2 output whose pair device is still off. The core without the
 a 500 uA pulse (2.07 V); with the clamp the output sits at +0.45 V during the overload instead of reversed,
 so the step starts higher. On the schematic a second diode pair across the stage 1 outputs (16 and 40 um)
 only brought it to 2.00 and 1.99 V, and a weaker input clamp lowers the output under overload but the step
-grows to match. Nothing in the clamp mends it, so overload_pin_high stands in signoff/pending at ff_cold.
+grows to match. Nothing in the clamp mends it.
+
+## Keep-alive sinks on the stage 2 outputs
+At the 2.062 V peak RL2 carries about 150 uA from outp into vdd, so a sink on each output must take that
+and more. Sinks of ten bias units a side (194 uA at tt, 246 uA at ff_cold) were tried in two ways on the
+schematic, with the overload bench at ff_cold and ss_hot. Taken from the fixed part of the stage 2 tail (57
+down to 37 units), they left the supply current as it was and brought outp to 1.976 V, but the fold-back fell
+from 64% to 49% at ss_hot. Under overload the pair still switches all that is left of its tail, and the sinks
+load both outputs alike, so the output during overload shrinks with the pair current. Added to the full
+tail, with RL2 cut to 438 Ohm to hold the output common mode, they cost 0.39 mA at tt and 0.49 mA at
+ff_cold, close to a fifth of the limiting amplifier's budget, and outp still reached 1.994 V. Neither was
+kept.
+
+## Stage 1 shunt gated by the outputs
+A device across the stage 1 outputs with its gate on the stage 2 output of the same side (outp for the
+device from midp to midn) turns on harder as outp rises. At 20 um it brought outp only to 1.994 V on the
+schematic at ff_cold. During the pulse outp sits about 0.8 V above the low stage 1 output, which is too little
+gate drive, and stage 1 still swung 0.74 V of its 1.0 V. It was not kept.
+
+## Stage 1 limit gated by the inputs
+The overshoot is now mended at its cause, stage 1 switching fully during the overload. Two nfet_01v8_lvt sit
+across the stage 1 outputs, xlimp from midp to midn with its gate on inp and xlimn its mirror on inn. In
+normal operation each gate is about 70 mV above its source, against a threshold of 0.6 V or more with body
+effect, so they carry under a nanoampere at every locked corner. An overload that drives inp 0.4 V up and midn
+0.5 V down turns xlimp on, and during the 2 mA pulse at ff_cold stage 1 swings 0.56 V instead of 1.0 V, so the
+return that Cc carries into outp is smaller. The output during overload, set by the switched stage 2, stays
+as it was (fold-back 63.9% at ss_hot). On the schematic at ff_cold outp peaked at 1.993, 1.967 and 1.957 V for
+devices of 4, 10 and 18 um, and 1.919 V at 80 um. A wider device buys little, because the devices let go as
+soon as the inputs fall at the end of the pulse while stage 1 is still switched. The core keeps 18 um in 3 um
+fingers, which sit in the stage 1 pair's first row. On the extracted core at ff_cold outp peaks at 1.956 V and
+the output difference at 0.743 V instead of 0.916 V; the row's figure is 1.960 V, from inp at the start of the
+pulse. The limit costs 3.5 MHz at ss_hot (270.6 MHz) and 1.2 degrees of main-loop margin at ff_cold
+(54.3 degrees), and no current.
 
 ## Comparator slower than the flow's budget for cmp
 The flow's SDC gave the comparator and its SR latch 4 ns from the rising clock edge to cmp. The new
