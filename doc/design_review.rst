@@ -259,3 +259,77 @@ drawn blocks and the two modes was then read by one more reviewer who had no par
      - An unknown or NaN level on a live input (iin, clk, cmp_en, swap, trim) stops the model with an error
        that names it.
      - a test of each input in tests/test_model.py
+
+Fourth review
+-------------
+
+After the swap search and the input clamp had landed, the lane was measured on a clean clone, at held-out
+seeds and corners, and with the comparator alone in both swap states, and a chip testbench was written
+against the model without reading its code. The plan for the next milestones was then read by one more
+reviewer who had no part in it, working cases by hand from the netlists and the kit's model cards. No limit
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 27
+     - The crossbar is not neutral. The comparator alone on 420 Ohm tripped at a pair-referred offset a
+       with swap low and b with swap high and the drive reversed; over eight seeds a - b spanned -0.97 to
+       +0.95 mV at ss_cold and -0.49 to +0.48 mV at tt. Half of it stays in the output, against 0.2 mV
+       budgeted, so the mismatch sweep's worst residual was 0.92 mV, and a held-out seed ended at 0.80 mV
+       from 2.69 mV untrimmed.
+     - serious for the product (own 1.0 mV row at 0.92 mV)
+     - The common-mode current that the pair's gate charge draws when the tail turns on flows through the
+       two conducting switches, and their on-resistance mismatch turns it into an offset that each state
+       has on its own (doc/failures.md gives the transient). The switches are four times wider, 32 um,
+       which divides that mismatch by eight, and the lane's bandwidth at ss_hot went from 274.1 to
+       275.3 MHz with them.
+     - own row comp_swap (bench comp_swap, 10 seeds at the four corners), own rows residual_swap and
+       residual_swap_aim (0.7 mV) in the CI run named in the README, and the comp_swap and cal sweeps of
+       doc/montecarlo.md
+   * - 28
+     - Overload drives a pin above the supply. At ff_cold after the 2 mA, 30 ns pulse inp and inn swing
+       past each other, the output difference overshoots to 916 mV and outp reaches 2.062 V for 0.4 ns; at a
+       held-out fast crossing at 1.98 V, cold, with low resistors the DC sweep reaches 1.982 V.
+     - serious for the product (own row pending)
+     - A limit on how far stage 1 is driven: two nfet_01v8_lvt across the stage 1 outputs with their gates
+       on the inputs, off in normal operation, which turn on when an overload drives a pin past the stage 1
+       output. Stage 1 swings 0.56 V instead of 1.0 V during the pulse, so Cc carries less into the stage 2
+       output that is off. It draws no current, and costs 3.6 MHz at ss_hot and 1.2 degrees of pm_main at
+       ff_cold on the extracted core.
+     - own overload rows at the four corners in the CI run named in the README, the overload bench in
+       crossed.toml, and `make crossings` as recorded in the datasheet
+   * - 29
+     - A keep-alive cannot be small. At the 2.062 V peak RL2 carries 148 uA from outp into vdd, so holding
+       1.98 V takes about 200 uA a side; as sinks on the outputs that is 0.4 to 0.5 mA at tt out of the
+       limiting amplifier's 2.2 mA, and from the stage 2 tail it exceeds CMFB2's steering range.
+     - serious for the pin row and for the limiting amplifier's budget
+     - Sinks of ten bias units a side were tried and booked on the schematic (doc/failures.md): from the tail
+       they cut the fold-back to 49%, and added to it they cost 0.39 mA at tt and still left 1.994 V. No
+       keep-alive was kept, so the supply rows carry none, and the stage 1 limit of case 28 holds the pins
+       instead.
+     - own overload rows and the supply rows in the CI run named in the README
+   * - 30
+     - The model stopped at time 0 when wired straight to sar_cal. With rst_n low from time 0 it stopped
+       with cmp_en unknown, because sar_cal's reset values land later within time 0 than the model's first
+       check, and the README asked the integrator for glue logic.
+     - minor
+     - The model starts at the first time step at which clk, cmp_en, swap and trim are all known, stops if
+       one is still unknown 1 us after time 0 or if the run ends before it starts, and stops on an unknown
+       input at once after it has started. The README drops the glue.
+     - tests/test_model.py, which runs tests/cases/model_sar_tb.sv with rst_n driven low at time 0 and with
+       rst_n low from its declaration
+   * - 31
+     - No row saw the DAC reference settle. cal_wait watches the output at code 32, where the DAC's
+       differential current is one unit, and the cal bench starts from the operating point, so ndac
+       (about 3 pF) slewing and settling after power-up was never measured.
+     - minor
+     - The chain bench, which starts from power-up, copies ndac onto a replica unit sink and compares its
+       current at the first decision with its value at the end of the run.
+     - own row dac_settle (at most 0.3%) at the four corners in the CI run named in the README

@@ -34,10 +34,10 @@ schematics.
 | tia_stage1 | spice/tia_stage1.sp | lvt NMOS pair, res_high_po loads and source degeneration, split tail |
 | tia_stage2 | spice/tia_stage2.sp | lvt NMOS pair, res_high_po loads, split tail |
 | cmfb_amp | spice/cmfb_amp.sp | current-mirror OTA with its own dominant-pole MIM |
-| tia_core | spice/tia_core.sp, layout/tia_core.tcl | both stages, both CMFB amplifiers, crossed Rf, Miller Cc with Rz, CM sense resistors, the input clamp; drawn in Magic |
+| tia_core | spice/tia_core.sp, layout/tia_core.tcl | both stages, both CMFB amplifiers, crossed Rf, Miller Cc with Rz, CM sense resistors, the input clamp and the stage 1 limit; drawn in Magic |
 | beta_bias | spice/beta_bias.sp | NMOS beta multiplier with start-up, which biases a Vgs/R current for the tails, the DAC and the CM references; its loop breaks at vx and vxg |
 | trim_dac | spice/trim_dac.sp | 6-bit binary NMOS sinks steered to inp or inn, own switch drivers, LSB about 0.45 mV at the output |
-| strongarm | spice/strongarm.sp | input crossbar of four pfet_01v8_lvt switches, StrongARM comparator, NAND SR latch, clock gate |
+| strongarm | spice/strongarm.sp | input crossbar of four 32 um pfet_01v8_lvt switches, StrongARM comparator, NAND SR latch, clock gate |
 | grunion_rx | spice/grunion_rx.sp | analog top; grunion_rx_open brings the four loops out for the loop bench |
 | sar_cal | rtl/sar_cal.sv | 6-bit SAR search once after reset, after a settling wait, run a second time with the comparator inputs swapped |
 
@@ -57,7 +57,8 @@ voltages, because the extracted core's devices are renumbered.
 layout/tia_core.tcl draws the core from the kit's device generators in Magic, 133 x 123 um. The floorplan is
 mirrored about the vertical axis, with the inputs and the feedback ports at the bottom and the outputs at the
 top. From the bottom the rows are the stage 1 loads interleaved with the Rf units, the stage 1 pair, the
-degeneration resistors, the two tails, the stage 2 pair and the stage 2 loads with Rz. The input clamp sits above the inner Rf units, mirrored like the rest. Both pairs are
+degeneration resistors, the two tails, the stage 2 pair and the stage 2 loads with Rz. The input clamp sits above the inner Rf units, mirrored like the rest, and the
+stage 1 limit's two devices sit at the ends of the stage 1 pair's first row. Both pairs are
 common-centroid in two rows (A B over B A) with a dummy finger at each end, and the resistor rows end in
 dummies. The Cc MIMs sit mirrored in the top corners, and the two CMFB amplifiers with their MIMs in the side
 columns beside the tails. Every tap ring joins the one vss port. The picture is made by tools/layout_png.py
@@ -216,10 +217,31 @@ the trim code at 32 and the comparator's clock stopped. Its rows in the results 
 inp, inn, outp and outn over both runs, and the time after the pulse by which the output is back within
 2 mV of its settled value.
 
-Note that the pin row is not met at ff_cold. For about 0.4 ns after the pulse ends outp rises above the
-1.98 V supply, because Cc carries stage 1's return from saturation into a stage 2 output whose pair device is
-still off. Over the DC sweep alone the pins stay within the supply (rows overload_dc_pin_high and
-overload_dc_pin_low). The row over both runs stands in the pending list.
+After a 2 mA pulse at ff_cold outp used to rise above the 1.98 V supply for about 0.4 ns, to 2.062 V. During
+the pulse stage 1 was fully switched, and when the input collapsed its outputs swung back at its slew rate
+while Cc carried that swing into the stage 2 output whose pair device was off. Two nfet_01v8_lvt devices of
+18 um across the stage 1 outputs now limit how far stage 1 is driven: xlimp from midp to midn with its gate on
+inp, and xlimn its mirror on inn. In normal operation each gate sits about 70 mV above its source against a
+threshold above 0.6 V, so they carry no current and the linear rows do not see them, apart from their
+capacitance. An overload that lifts a pin past the stage 1 output turns one on, and stage 1 swings 0.56 V
+instead of 1.0 V, so the overshoot after the pulse falls. They cost 3.6 MHz of bandwidth at ss_hot (275.3 to
+271.7 MHz) and 1.2 degrees of pm_main at ff_cold (54.7 to 53.5 degrees), on the extracted core with
+`signoff sim signoff/grunion.toml ac --corner ss_hot` and `loop --corner ff_cold`.
+
+A keep-alive current that keeps each stage 2 device from turning off was booked first and not chosen. At the
+2.062 V peak RL2 carries about 150 uA from outp into vdd, so a sink must take that and more, about 200 uA a
+side:
+
+| keep-alive, schematic at ff_cold and ss_hot | extra supply current | outp after the pulse, ff_cold | fold-back, ss_hot |
+|---|---|---|---|
+| none, before the limit | 0 | 2.062 V (extracted) | 64% |
+| ten bias units a side, from the stage 2 tail | 0 | 1.976 V | 49% |
+| ten bias units a side, beside the full tail, RL2 at 438 Ohm | 0.39 mA at tt, 0.49 mA at ff_cold | 1.994 V | not recorded |
+| stage 1 limit, 18 um (kept) | 0 | 1.957 V (1.956 V extracted) | 64% |
+
+The first sink fails the fold-back row and the second the pin row, and it would take a fifth of the limiting
+amplifier's share of the 5 mA, so the lane carries no keep-alive current and the supply rows are unchanged.
+The overload bench also runs in crossed.toml and in `make crossings` with the same rows (see Crossings).
 
 ## Results
 
