@@ -1,38 +1,15 @@
-import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from spice_runner import ROOT, deck_folder, run_deck
+
 BENCH = ROOT / "benches" / "comp.sp"
 KNOWN = ROOT / "tests" / "cases" / "comp_known_offset.sp"
 KNOWN_SHIFT_MV = -5.0  # 5 mV added to the comparator's inp
 TOLERANCE_MV = 0.05
 FIGURE = re.compile(r"^offset_mv\s*=\s*(\S+)\s*$", re.M)
-
-# Typical corner as sign-off loads it
-MODEL_FILES = [
-    "continuous/parameters_fet_tt.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/tt.spice",
-    "corners/tt/specialized_cells.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
-]
-PARAMETERS = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1",
-              "mismatch_factor=1"]
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-             "set ngbehavior=hsa"]
 
 
 class BisectionFailed(Exception):
@@ -55,21 +32,11 @@ def offset_from_log(returncode, text):
 
 @pytest.fixture(scope="module")
 def run_folder(tmp_path_factory):
-    kit = Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined")
-    assert kit.is_dir(), f"no sky130A kit under {kit}"
-    folder = tmp_path_factory.mktemp("comp_bisection")
-    header = ["* typical corner"] + [f".param {line}" for line in PARAMETERS]
-    header += [f".include {kit / name}" for name in MODEL_FILES]
-    header += [".option seed=1 reltol=1e-4", ".temp 27", ".param vdd=1.8"]
-    (folder / "header.sp").write_text("\n".join(header) + "\n")
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    return folder
+    return deck_folder(tmp_path_factory, "comp_bisection", kit=True)
 
 
 def simulate(folder, deck):
-    result = subprocess.run(["ngspice", "-b", "header.sp", str(deck)], cwd=folder,
-                            capture_output=True, text=True, timeout=120)
-    return offset_from_log(result.returncode, result.stdout + result.stderr)
+    return offset_from_log(*run_deck(folder, deck))
 
 
 @pytest.fixture(scope="module")

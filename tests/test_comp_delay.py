@@ -1,19 +1,15 @@
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from spice_runner import ROOT, deck_folder, run_deck, variant as deck_variant
+
 KNOWN = ROOT / "tests" / "cases" / "comp_delay_known.sp"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S*)\s*$", re.M)
 DELAYS = ["delay_plain_above_ns", "delay_plain_below_ns", "delay_swapped_above_ns",
           "delay_swapped_below_ns"]
 TOLERANCE_NS = 0.02
 TRIP_TOLERANCE_MV = 0.02
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-             "set ngbehavior=hsa"]
 
 # Clock delay plus half the output ramp; the stand-in rises with swap low and inp above its trip
 ORDERS = {
@@ -55,26 +51,15 @@ def figures_from_log(returncode, text):
 
 @pytest.fixture(scope="module")
 def run_folder(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("comp_delay")
-    (folder / "header.sp").write_text("* stand-in comparator\n.temp 27\n.param vdd=1.8\n")
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    return folder
+    return deck_folder(tmp_path_factory, "comp_delay")
 
 
 def variant(folder, name, **changes):
-    text = KNOWN.read_text().replace("../../", f"{ROOT}/")
-    for key, value in changes.items():
-        text, count = re.subn(rf"\b{key}=\S+", f"{key}={value}", text, count=1)
-        assert count == 1, key
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    return deck
+    return deck_variant(KNOWN, folder, name, **changes)
 
 
 def simulate(folder, deck):
-    result = subprocess.run(["ngspice", "-b", "header.sp", str(deck)], cwd=folder,
-                            capture_output=True, text=True, timeout=120)
-    return figures_from_log(result.returncode, result.stdout + result.stderr)
+    return figures_from_log(*run_deck(folder, deck))
 
 
 @pytest.fixture(scope="module")

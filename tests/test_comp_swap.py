@@ -1,14 +1,10 @@
-import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
-from test_comp_bisection import MODEL_FILES, PARAMETERS, SPICEINIT
+from spice_runner import ROOT, deck_folder, run_deck, variant as deck_variant
 
-ROOT = Path(__file__).resolve().parents[1]
 KNOWN = ROOT / "tests" / "cases" / "comp_swap_known.sp"
 SHIFT = ROOT / "tests" / "cases" / "comp_swap_shift.sp"
 FIGURE = re.compile(r"^(\w+_mv)\s*=\s*(\S*)\s*$", re.M)
@@ -50,27 +46,16 @@ def figures_from_log(returncode, text):
 
 
 def simulate(folder, deck):
-    result = subprocess.run(["ngspice", "-b", "header.sp", str(deck)], cwd=folder,
-                            capture_output=True, text=True, timeout=300)
-    return figures_from_log(result.returncode, result.stdout + result.stderr)
+    return figures_from_log(*run_deck(folder, deck, timeout=300))
 
 
 @pytest.fixture(scope="module")
 def stand_in_folder(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("comp_swap")
-    (folder / "header.sp").write_text("* stand-in comparator\n.temp 27\n.param vdd=1.8\n")
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    return folder
+    return deck_folder(tmp_path_factory, "comp_swap")
 
 
 def variant(folder, name, **trips_mv):
-    text = KNOWN.read_text().replace("../../", f"{ROOT}/")
-    for key, value in trips_mv.items():
-        text, count = re.subn(rf"\b{key}=\S+", f"{key}={value}m", text, count=1)
-        assert count == 1, key
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    return deck
+    return deck_variant(KNOWN, folder, name, **{key: f"{value}m" for key, value in trips_mv.items()})
 
 
 @pytest.fixture(scope="module")
@@ -109,15 +94,7 @@ def test_tolerance_rejects_factor_two_and_sign():
 # Without mismatch the two states are mirror images, so only the known offset is left in a - b.
 @pytest.fixture(scope="module")
 def kit_folder(tmp_path_factory):
-    kit = Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined")
-    assert kit.is_dir(), f"no sky130A kit under {kit}"
-    folder = tmp_path_factory.mktemp("comp_swap_kit")
-    header = ["* typical corner"] + [f".param {line}" for line in PARAMETERS]
-    header += [f".include {kit / name}" for name in MODEL_FILES]
-    header += [".option seed=1 reltol=1e-4", ".temp 27", ".param vdd=1.8"]
-    (folder / "header.sp").write_text("\n".join(header) + "\n")
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    return folder
+    return deck_folder(tmp_path_factory, "comp_swap_kit", kit=True)
 
 
 def test_known_offset_ahead_of_crossbar(kit_folder):
