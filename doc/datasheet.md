@@ -183,7 +183,7 @@ amplifier settle through the low half period before each decision.
 
 | condition | value |
 |---|---|
-| clock | 50 MHz, 50% duty, 100 ps edges through 50 Ohm |
+| clock | 10 to 50 MHz, 45 to 55% duty, 100 ps edges through 50 Ohm (see Clock range) |
 | done after rst_n rises | 50 clock periods (about 1.0 us) with cal_swap high, 40 with it low |
 | comparator clock to cmp | see the comp_delay row |
 | trim step at the output | about 0.45 mV at tt, range about +-14 mV |
@@ -192,13 +192,40 @@ The chain testbench ramps the supply from 0 to vdd in 500 ns, releases rst_n at 
 the clock there. The pattern starts at 1.8 us, after done. The cal_wait row gives the margin between the end
 of the settling and the first rise of cmp_en.
 
+### Clock range
+
+Calibration is rated for a clock of 10 to 50 MHz with a duty of 45 to 55%. The rows run it at 50 MHz and 50%.
+Each end of the range was run with `signoff sim signoff/grunion.toml cal --corner ss_hot --samples 4 --seed 1
+--at clk_period=... --at clk_duty=...` on the extracted core at commit db417c0, the first four of the row's
+mismatch seeds (10001 to 10004), in swap mode. The 10 MHz run took a copy of grunion.toml with
+patience = 8, because its five times longer transient outlasts the cal bench's time limit. ss_hot limits
+every end: its comparator is the slowest (comp_delay), and its DAC and amplifier settle slowest in the low
+half period.
+
+| clock | codes of seeds 10001 to 10004 | worst residual | what limits it |
+|---|---|---|---|
+| 50 MHz, 50% | 31, 26, 18, 40 | 0.369 mV | the rows' own clock |
+| 50 MHz, 45% | 31, 26, 18, 40 | 0.369 mV | the high phase, 9 ns, in which cmp must reach sar_cal |
+| 50 MHz, 55% | 31, 26, 18, 40 | 0.369 mV | the low phase, 9 ns, in which the DAC and amplifier settle |
+| 10 MHz, 50% | 31, 26, 18, 40 | 0.369 mV | the slowest clock run |
+
+Every run ended on the same codes, and the residuals agree within 0.1 uV. The cal bench runs sar_cal as RTL, so
+it shows the analog side of each end but not the logic's timing. The flow times sar_cal at 50 MHz and 50%
+(flow_setup, 1.40 ns of setup slack), and every path that the duty shortens runs in one half period, from cmp
+after the rising edge to the falling edge or from the falling edge to the outputs' budget before the rising
+edge. At 45 or 55% one half period is 1 ns shorter, which leaves about 0.4 ns of that slack. No flow run was
+made at those duties. Nothing in the lane limits the lowest frequency: sar_cal's flops and the comparator's
+SR latch are static, and the comparator is reset through each low half period. Below 10 MHz nothing was run,
+and calibration takes 50 clock periods whatever the frequency.
+
 ## Rules of use
 
 - The photodiode current must be zero until done rises. The search trims whatever differential current is
   at the inputs, so a signal during the search is cancelled as offset.
 - rst_n must be released only once the supply is valid. The settling wait counts from the release.
-- The clock must run from the release of rst_n until done. The comparator's clock stops once done is high, but
-  the comparator stays on the outputs as a load.
+- The clock must run at 10 to 50 MHz with a duty of 45 to 55% (see Clock range), from the release of rst_n
+  until done. The comparator's clock stops once done is high, but the comparator stays on the outputs as a
+  load.
 - A new calibration needs a new reset pulse. The code is held as found and does not follow later changes of
   temperature or supply.
 

@@ -246,7 +246,7 @@ devices of 4, 10 and 18 um, and 1.919 V at 80 um. A wider device buys little, be
 soon as the inputs fall at the end of the pulse while stage 1 is still switched. The core keeps 18 um in 3 um
 fingers, which sit in the stage 1 pair's first row. On the extracted core at ff_cold outp peaks at 1.956 V and
 the output difference at 0.743 V instead of 0.916 V; the row's figure is 1.960 V, from inp at the start of the
-pulse. The limit costs 3.5 MHz at ss_hot (270.6 MHz) and 1.2 degrees of main-loop margin at ff_cold
+pulse (1.961 V once the crossbar switches were widened). The limit costs 3.5 MHz at ss_hot (270.6 MHz) and 1.2 degrees of main-loop margin at ff_cold
 (54.3 degrees), and no current.
 
 ## Comparator slower than the flow's budget for cmp
