@@ -289,3 +289,28 @@ outputs, but on the extracted core the lane's bandwidth at ss_hot went from 274.
 ff_cold from 55.5 to 54.7 degrees (`signoff sim signoff/grunion.toml ac --corner ss_hot` and `loop --corner
 ff_cold`), so the load was taken as it is instead of a charge reservoir on gp and gn, which would load the
 outputs through the switches as well.
+
+## Input pins above the supply at the 1.98 V crossings
+Once the overload bench ran in `make crossings` (at commit db417c0), overload_dc_pin_high and
+overload_pin_high failed at 25 and 26 of the 59 crossings that finished, every one at the 1.98 V supply: the
+DC sweep took inp to 2.041 V and the pulse to 2.045 V at ss, 85 C, high resistors, and to 1.984 and 1.988 V
+at tt, -40 C, low resistors, a corner of crossed.toml. The stage 1 limit does not act here, because the
+highest pin is inp at 2 mA and not the overshoot at the end of the pulse. No DC current flows in Rf, so the
+inputs sit at the output common mode, which CMFB2 holds at vdd - 0.42 V, and the clamp's drop splits about
+it: inp is about 1.56 V plus half of the drop at 2 mA, which is 0.86 V at tt and cold and 0.97 V at ss and
+85 C. Holding 1.98 V needs a drop under 0.84 V at every corner. Three attempts on the schematic at ss, 1.98 V,
+85 C, high resistors, against 288.0 MHz at ss_hot for the schematic as it is:
+
+| attempt | inp over the DC sweep | inp with the pulse | bandwidth at ss_hot, schematic |
+|---|---|---|---|
+| the clamp as it is, 24 um | 2.041 V | 2.047 V | 288.0 MHz |
+| clamp at 40 um | 2.003 V | 2.010 V | 280.8 MHz |
+| clamp at 64 um | 1.980 V | 1.987 V | 271.1 MHz |
+| 24 um clamp with its body on its source, 20 fF of isolated p-well estimated on each input | 1.954 V | 1.963 V | 271.0 MHz |
+
+The body tie removes the 1.1 V of source-body bias that raises the clamp's threshold, but it puts each
+device's drain junction between the inputs, where capacitance costs most. On the extracted core the clamp's
+cost has been about 1.5 times the schematic's, so any of the three would take the lane from 271.7 MHz at
+ss_hot to about 250 MHz or below, against the 250 MHz limit. None was kept, and the four rows stand in
+signoff/pending. The pins follow the supply because the output common mode does, so the lasting remedy is in
+the common-mode reference, not in the clamp.
