@@ -305,7 +305,7 @@ it: inp is about 1.56 V plus half of the drop at 2 mA, which is 0.86 V at tt and
 |---|---|---|---|
 | the clamp as it is, 24 um | 2.041 V | 2.047 V | 288.0 MHz |
 | clamp at 40 um | 2.003 V | 2.010 V | 280.8 MHz |
-| clamp at 64 um | 1.980 V | 1.987 V | 271.1 MHz |
+| clamp at 64 um | 1.9795 V | 1.987 V | 271.1 MHz |
 | 24 um clamp with its body on its source, 20 fF of isolated p-well estimated on each input | 1.954 V | 1.963 V | 271.0 MHz |
 
 The body tie removes the 1.1 V of source-body bias that raises the clamp's threshold, but it puts each
