@@ -1,8 +1,9 @@
 # Grunion-RX
 
 Grunion-RX is the analog front end of one lane of an optical-link receiver in SKY130. A fully differential
-closed-loop transimpedance amplifier turns the photodiode current into a differential voltage, and a clamp
-between its inputs keeps the output from reversing under optical overload. A one-shot calibration after reset
+closed-loop transimpedance amplifier turns the photodiode current into a differential voltage. Under optical
+overload a clamp between its inputs keeps the output from reversing, and a limit across its first stage keeps
+the output from overshooting when the overload ends. A one-shot calibration after reset
 cancels the output offset with a 6-bit trim DAC at the inputs, a StrongARM comparator on the outputs and a
 small SAR search in SystemVerilog, which runs twice, the second time with the comparator's inputs swapped, so
 that the comparator's own offset cancels. Every analog device is a 1.8 V device of the sky130A kit,
