@@ -304,7 +304,7 @@ was eased.
        output that is off. It draws no current, and costs 3.6 MHz at ss_hot and 1.2 degrees of pm_main at
        ff_cold on the extracted core. It does not mend the held-out crossing: there the highest pin is inp at
        2 mA, the output common mode (vdd - 0.42 V) plus half the clamp's drop, and `make crossings` found it
-       above 1.98 V at 25 of the crossings at the 1.98 V supply, up to 2.041 V over the DC sweep. Three
+       above 1.98 V at 26 of the 30 crossings at the 1.98 V supply, up to 2.041 V over the DC sweep. Three
        clamp changes that lower it would each cost the bandwidth row its margin (doc/failures.md), so those
        rows stand pending for crossed.toml and the crossings.
      - own overload rows at the four corners in the CI run named in the README, the overload bench in

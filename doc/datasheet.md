@@ -111,8 +111,81 @@ specification's four corners are:
 | ff_cold | ff | 1.98 | -40 | low |
 
 The locked corners put the passive corner with the transistor corner. Real parts can cross them, so we run
-the project's own configuration, signoff/crossed.toml, at these crossings too, with the levels, ac, loop, hd3
-and startup testbenches:
+the project's own configuration, signoff/crossed.toml, at these crossings too, with the levels, ac, loop, hd3,
+startup and overload testbenches:
+
+| crossing | process | vdd, V | temp, C | resistors and capacitors |
+|---|---|---|---|---|
+| ss_hot_rlow | ss | 1.62 | 85 | low |
+| ss_cold_rlow | ss | 1.62 | -40 | low |
+| sf_cold_rlow | sf | 1.62 | -40 | low |
+| ff_hot_rhigh | ff | 1.62 | 85 | high |
+| tt_cold_rlow | tt | 1.98 | -40 | low |
+| sf_hot_rhigh | sf | 1.62 | 85 | high |
+| fs_hot_rlow | fs | 1.62 | 85 | low |
+
+`make crossings` sweeps every crossing of the five process corners, the three passive corners, both supply
+ends and both temperature ends (60 in all) outside CI, with the levels, ac, loop, startup, overload and
+comparator testbenches. Its last run was `signoff run build/crossings.toml -j 5` at commit 02f5965, whose
+design is that of db417c0, on the extracted core. It took 33 minutes on 5 cores while a mismatch sweep used
+the other 3, and ended in SIGNOFF OPEN: the two overload pin rows are missed at the 1.98 V crossings and stand
+in the pending list (see Input overload). The worst of each row over the 60 crossings:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| saturation margin | >= 50 mV | 59.8 mV | fs, 1.62 V, 85 C, low |
+| transimpedance | >= 68 dBohm | 68.54 dBohm | ss, 1.62 V, -40 C, low |
+| bandwidth | >= 250 MHz | 267.3 MHz | sf, 1.62 V, 85 C, high |
+| pm_main | >= 50 deg | 53.3 deg | fs, 1.98 V, -40 C, low |
+| pm_cmfb1, pm_cmfb2 | >= 50 deg | 64.5, 74.1 deg | fs, 1.98 V, -40 C, high |
+| pm_bias | >= 50 deg | 69.3 deg | ff, 1.98 V, 85 C, low |
+| CMFB levels | <= 10 mV | 1.08 mV | fs, 1.98 V, 85 C, low |
+| comparator systematic offset | within 2 mV | 0.002 mV | every crossing |
+| startup | started | started | every crossing |
+| overload_reversal (own) | >= 0 mV | 26.5 mV | ss, 1.62 V, -40 C, low |
+| overload_fold (own) | >= 60% | 63.9% | ss, 1.62 V, 85 C, high |
+| overload_pin_high (own) | <= 1.98 V | 2.045 V, missed at 27 crossings | ss, 1.98 V, 85 C, high |
+| overload_dc_pin_high (own) | <= 1.98 V | 2.041 V, missed at 26 crossings | ss, 1.98 V, 85 C, high |
+| overload_pin_low, overload_dc_pin_low (own) | >= -0.3 V | 0.670, 0.710 V | fs, 1.62 V, -40 C, low |
+| overload_recovery (own) | <= 10 ns | 8.25 ns | ss, 1.62 V, 85 C, high |
+
+An earlier run of the overload bench at the crossings, with 3 cores while other runs shared the machine, gave
+the same figures but ran out of its time limit at sf, 1.98 V, -40 C, high, and was run again as above.
+
+## Calibration logic, sar_cal
+
+| port | direction | meaning |
+|---|---|---|
+| clk | in | the same clock as the lane; every state flop changes on its falling edge |
+| rst_n | in | asynchronous reset, active low. Its release passes two falling-edge flops. |
+| cmp | in | the comparator's decision, sampled on the falling edge while cmp_en is high |
+| cal_swap | in | static. High runs the second search with the comparator inputs swapped, low runs one search. |
+| trim[5:0] | out | trim code, 32 (100000) in reset, held after done |
+| cmp_en | out | high during the decisions only |
+| swap | out | high from the end of the first search until done, with cal_swap high |
+| done | out | calibration finished, high until the next reset |
+
+| parameter | default | meaning |
+|---|---|---|
+| WAIT_CYCLES | 32 | falling clock edges counted after the reset synchroniser before the first decision |
+| SWAP_WAIT_CYCLES | 4 | falling clock edges with cmp_en low between the two searches |
+
+## Operating conditions
+
+The supply is 1.62 to 1.98 V and the temperature -40 to 85 C. The photodiode is modelled in every testbench
+as a current source with 200 fF on each input, and the clock is fed through 50 Ohm with 100 ps edges. The
+specification's four corners are:
+
+| corner | process | vdd, V | temp, C | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | nominal |
+| ss_hot | ss | 1.62 | 85 | high |
+| ss_cold | ss | 1.62 | -40 | high |
+| ff_cold | ff | 1.98 | -40 | low |
+
+The locked corners put the passive corner with the transistor corner. Real parts can cross them, so we run
+the project's own configuration, signoff/crossed.toml, at these crossings too, with the levels, ac, loop, hd3,
+startup and overload testbenches:
 
 | crossing | process | vdd, V | temp, C | resistors and capacitors |
 |---|---|---|---|---|
@@ -269,6 +342,15 @@ side:
 The first sink fails the fold-back row and the second the pin row, and it would take a fifth of the limiting
 amplifier's share of the 5 mA, so the lane carries no keep-alive current and the supply rows are unchanged.
 The overload bench also runs in crossed.toml and in `make crossings` with the same rows (see Crossings).
+
+Note that the pins are not held within 1.98 V at the 1.98 V crossings. There the highest pin is inp during
+the 2 mA input, DC or pulsed, not the overshoot: no DC current flows in Rf, so the inputs sit at the output
+common mode, vdd - 0.42 V, and the clamp's drop at 2 mA (0.86 to 0.97 V) splits about it. `make crossings`
+found inp above 1.98 V at 26 of the 30 crossings at 1.98 V over the DC sweep, up to 2.041 V at ss, 85 C, high
+resistors, and at tt_cold_rlow of crossed.toml (1.984 V). A wider clamp or one with its body on its source
+lowers it, but on the schematic each change that comes near 1.98 V costs about 17 MHz at ss_hot, which the
+extracted lane (271.7 MHz) does not have above the 250 MHz limit. The rows stand in the pending list, and
+doc/failures.md gives the three attempts.
 
 ## Results
 

@@ -291,8 +291,9 @@ ff_cold`), so the load was taken as it is instead of a charge reservoir on gp an
 outputs through the switches as well.
 
 ## Input pins above the supply at the 1.98 V crossings
-Once the overload bench ran in `make crossings` (at commit db417c0), overload_dc_pin_high and
-overload_pin_high failed at 25 and 26 of the 59 crossings that finished, every one at the 1.98 V supply: the
+Once the overload bench ran in `make crossings` (at commit 02f5965, the design of db417c0),
+overload_dc_pin_high and overload_pin_high failed at 26 and 27 of the 60 crossings, every one at the 1.98 V
+supply: the
 DC sweep took inp to 2.041 V and the pulse to 2.045 V at ss, 85 C, high resistors, and to 1.984 and 1.988 V
 at tt, -40 C, low resistors, a corner of crossed.toml. The stage 1 limit does not act here, because the
 highest pin is inp at 2 mA and not the overshoot at the end of the pulse. No DC current flows in Rf, so the
