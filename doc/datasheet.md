@@ -241,12 +241,20 @@ restores that half code before the halving. Where the corrected mean falls betwe
 taken, so the quantisation term is at most one LSB either way.
 
 The mismatch sweeps of doc/montecarlo.md calibrate 200 seeds in swap mode at three corners and 100 with one
-search at tt. Every seed that ended further from zero than it started had an untrimmed offset below one LSB.
-The worst seed at ss_cold and at ff_cold is the same draw. Its waveforms at ss_cold show the comparator
-inside the lane tripping at about +2.5 mV with swap low and -1.2 mV with swap high, rather than at equal and
-opposite points, so the swap left about 0.65 mV of the comparator's offset, against the 0.2 mV that the
-residual budget holds for it. The residual still met its 1.0 mV budget there. The cause of the difference
-has not been isolated.
+search at tt, on the schematic of the bias, DAC and comparator around the extracted core, at commit db417c0
+(two `make montecarlo` runs at that commit, split between them with MC_SWEEPS). The worst residual in swap
+mode was 0.503 mV at ff_cold, about one LSB, where the sweep before the wider crossbar switches had 0.92 mV at
+ss_cold. Every seed that ended further from zero than it started had an untrimmed offset below one LSB.
+
+The swap cancels the comparator's offset only if the crossbar passes the same offset in both states. The
+comp_swap bench measures that on the comparator alone: its trip point with swap low (a), and with swap high
+and the drive reversed (b), both referred to the pair. With 8 um switches a - b reached 1.55 mV on one seed at
+ss_cold, because the common-mode current that the pair's gate charge draws when the tail turns on flows
+through two switches whose on-resistances differ by their threshold mismatch, and each state uses its own
+two. The switches are now 32 um, which divides that difference by about eight (doc/failures.md). Over 200
+seeds at tt the sweep gave a - b of 0.035 mV rms and 0.115 mV at worst, so at most 0.06 mV of the
+comparator's offset stays in the output; the comp_swap row holds the worst of 10 seeds at each corner to
+0.3 mV.
 
 With cal_swap low the first search alone runs and done rises on the 40th falling edge. Its residual then
 carries the comparator's offset and the one-sided quantisation of a single search.
