@@ -72,8 +72,10 @@ flow:
 # TESTS AND SIGN-OFF
 test: unit pending signoff
 
+# The tests run on every core, each test module's ngspice runs in its own folders
+TEST_JOBS ?= 8
 unit: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_JOBS) tests
 
 signoff: all
 	@for config in $(CONFIGS); do \

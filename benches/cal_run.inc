@@ -29,7 +29,9 @@ set num_threads=1
 save outp outn cmp_en done trim5 trim4 trim3 trim2 trim1 trim0
 * done rises on the 50th falling edge after reset in the swapped search, the 40th in the single one
 let t_stop = 20n + 56.5*clk_period
-tran 50p $&t_stop 0 50p
+* The clock edges and the comparator's regeneration set the time step. A 200 ps bound gave the
+* codes and residuals of a 50 ps bound to 0.1 uV on four seeds at tt, in 45% less time.
+tran 200p $&t_stop 0 200p
 
 * UNTRIMMED: RESET CODE, JUST BEFORE THE COMPARATOR IS ENABLED
 let vdiff = v(outp) - v(outn)

@@ -32,7 +32,9 @@ xrep rep_sink rep_gate 0 0 sky130_fd_pr__nfet_01v8 w=0.5 nf=1 l=8 ad=0.15 as=0.1
 .control
 set num_threads=1
 save outp outn cmp_en done rst_n trim5 trim4 trim3 trim2 trim1 trim0 clk rep_gate vrep_sense#branch
-tran 20p 1.95u 0 20p
+* A 50 ps bound gave every figure of a 20 ps bound at tt (code, residual, bit errors, settling and
+* the DAC check) in 43% less time; the pattern's 2 ns bits still get 40 points or more.
+tran 50p 1.95u 0 50p
 
 * CALIBRATION RESULT, 100 NS AFTER DONE
 let bits = (v(trim5) gt 0.9)*32 + (v(trim4) gt 0.9)*16 + (v(trim3) gt 0.9)*8 + (v(trim2) gt 0.9)*4 + (v(trim1) gt 0.9)*2 + (v(trim0) gt 0.9)

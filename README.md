@@ -159,7 +159,7 @@ make datasheet   # after make test: the results tables of doc/datasheet.md and t
 ## Tools
 
 The project needs ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, Yosys,
-OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Magic, netgen and KLayout, Python 3 with numpy, pytest and
-matplotlib, the sky130A kit under $PDK_ROOT, and `signoff`, the project's sign-off tool. Only a run of
+OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Magic, netgen and KLayout, Python 3 with numpy, pytest,
+pytest-xdist and matplotlib, the sky130A kit under $PDK_ROOT, and `signoff`, the project's sign-off tool. Only a run of
 `signoff run` whose last line is SIGNOFF PASS is signed off. .ci/run installs the Python packages and the
 Debian packages it uses and checks that the others are on the machine.
