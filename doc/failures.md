@@ -315,3 +315,13 @@ cost has been about 1.5 times the schematic's, so any of the three would take th
 ss_hot to about 250 MHz or below, against the 250 MHz limit. None was kept, and the four rows stand in
 signoff/pending. The pins follow the supply because the output common mode does, so the lasting remedy is in
 the common-mode reference, not in the clamp.
+
+## CI past its 30 minutes
+The first clean CI run with the comp_swap row and the overload bench in crossed.toml took 37 min 33 s on 8
+cores, against 23 min 24 s before. grunion.toml's spec check alone took 26 minutes with every core busy: the
+cal bench's 40 runs were 4714 CPU-seconds, the chain's four 1629, comp_swap's 40 1126 and cal_single's 10
+1090. The cal and cal_single runs took their time step bound of 50 ps through 1.15 us, and the chain 20 ps
+through 1.95 us, while the clock edges and the comparator's regeneration already set the step where it
+matters. At 200 ps (cal) and 50 ps (chain) the same seeds gave the same codes, residuals, bit errors,
+settling and DAC figures in 45% and 43% less time. residual_single, an own row, now takes 4 seeds in CI and
+keeps its 100 in `make montecarlo`, and the unit tests run on every core through pytest-xdist.
