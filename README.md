@@ -34,9 +34,9 @@ SIGNOFF PASS and crossed.toml in SIGNOFF OPEN, on the two own overload pin rows 
 tt_cold_rlow at the 1.98 V supply (the datasheet's Input overload says why). The commits after 78b7f96 change
 only documents, among them those that this run generated. Every row of the lane simulates the drawn core from
 its extracted layout (Magic's capacitance extraction, with each device's fingers joined back into one instance
-by tools/merge_fingers.py) and the other blocks from their schematics. Rows marked model compare the real-
-number model with the extracted lane, or run the SAR logic around the model, and rows marked routed layout
-come from the stock flow. Mismatch rows take 10 fixed seeds at each corner (residual_single 4), and
+by tools/merge_fingers.py) and the other blocks from their schematics. Rows marked model compare the
+real-number model with the extracted lane, or run the SAR logic around the model, and rows marked routed
+layout come from the stock flow. Mismatch rows take 10 fixed seeds at each corner (residual_single 4), and
 calibration runs in swap mode unless the row says otherwise. Rows marked own are the project's, beside the
 specification's.
 
