@@ -30,13 +30,14 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
 def deck_folder(factory, name, kit=False):
     # A run folder with a header deck: the kit's typical corner, or none for a stand-in
     folder = factory.mktemp(name)
-    header = ["* stand-in comparator"]
     if kit:
         models = Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined")
         assert models.is_dir(), f"no sky130A kit under {models}"
         header = ["* typical corner"] + [f".param {line}" for line in PARAMETERS]
-        header += [f".include {models / name}" for name in MODEL_FILES]
+        header += [f".include {models / model}" for model in MODEL_FILES]
         header += [".option seed=1 reltol=1e-4"]
+    else:
+        header = ["* stand-in comparator"]
     header += [".temp 27", ".param vdd=1.8"]
     (folder / "header.sp").write_text("\n".join(header) + "\n")
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")

@@ -1,5 +1,6 @@
 import re
 from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
 from spice_runner import ROOT, deck_folder, run_deck, variant as deck_variant
