@@ -23,14 +23,23 @@ pattern: benches/chain_pattern.inc
 benches/chain_pattern.inc: tools/prbs7.py
 	$(PYTHON) tools/prbs7.py > $@
 
-# AMPLIFIER CORE LAYOUT
+# DRAWN BLOCKS
+# Every block script writes its cells into build/layout, which is drawn anew each time.
+# The kit's generators name a cell by a hash of its parameters, so two blocks that use the
+# same device write the same cell.
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+BLOCKS := tia_core
 
 layout:
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl < /dev/null
-	test -f build/layout/tia_core.gds
+	rm -rf build/layout && mkdir -p build
+	@for block in $(BLOCKS); do \
+		echo "== drawing $$block"; \
+		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl < /dev/null > build/$$block.magic.log 2>&1 \
+			|| { cat build/$$block.magic.log; exit 1; }; \
+		test -f build/layout/$$block.gds || { cat build/$$block.magic.log; exit 1; }; \
+	done
 
 # The lane's benches take the extraction with each device's fingers joined into one instance
 # again, as in the schematic, which runs them about twice as fast.
@@ -39,7 +48,9 @@ extract: layout
 	$(PYTHON) tools/merge_fingers.py build/extracted/tia_core.spice build/extracted/tia_core.merged.spice
 
 layout-png: layout
-	$(PYTHON_EXE) tools/layout_png.py build/layout/tia_core.gds doc/tia_core_layout.png
+	@for block in $(BLOCKS); do \
+		$(PYTHON_EXE) tools/layout_png.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 # MODEL EYE AGAINST ITS TIME STEP
 # The model in a chip-style testbench with sar_cal at each step, PRBS7 at 500 Mb/s and 40 uA,
