@@ -41,11 +41,13 @@ layout:
 		test -f build/layout/$$block.gds || { cat build/$$block.magic.log; exit 1; }; \
 	done
 
-# The lane's benches take the extraction with each device's fingers joined into one instance
+# The lane's benches take each extraction with a device's fingers joined into one instance
 # again, as in the schematic, which runs them about twice as fast.
 extract: layout
-	$(SIGNOFF) extract signoff/tia_core.toml
-	$(PYTHON) tools/merge_fingers.py build/extracted/tia_core.spice build/extracted/tia_core.merged.spice
+	@for block in $(BLOCKS); do \
+		$(SIGNOFF) extract signoff/$$block.toml || exit 1; \
+		$(PYTHON) tools/merge_fingers.py build/extracted/$$block.spice build/extracted/$$block.merged.spice || exit 1; \
+	done
 
 layout-png: layout
 	@for block in $(BLOCKS); do \

@@ -23,7 +23,7 @@ vtrim0 trim0 0 0
 xdut inp inn outp outn clk cmp_en swap trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 grunion_rx
 
 * CORE REPLICAS
-* The extracted core's devices are renumbered, so each core device is copied here as one
+* Extracted devices are renumbered, so each core, bias and DAC device is copied here as one
 * finger of its own size and biased at its nodes' voltages from the first operating point.
 * Inputs of the pair replicas sit on one side of the pair only; at the operating point both
 * sides carry the same levels.
@@ -45,6 +45,19 @@ xr_c2b r_c2b_d r_c2b_g r_c2b_s 0 sky130_fd_pr__nfet_01v8_lvt w=4 nf=1 l=0.5
 xr_c2o r_c2o_d r_c2o_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 nf=1 l=0.5
 xr_c2m r_c2m_d r_c2m_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 nf=1 l=0.5
 xr_c2n r_c2n_d r_c2n_g 0 0 sky130_fd_pr__nfet_01v8 w=2 nf=1 l=1
+
+* BIAS AND DAC REPLICAS
+xr_bm2 r_bm2_d r_bm2_g r_bm2_s 0 sky130_fd_pr__nfet_01v8 w=4 nf=1 l=1
+xr_bn1 r_bn1_d r_bn1_g 0 0 sky130_fd_pr__nfet_01v8 w=4.8 nf=1 l=1
+xr_bn2 r_bn2_d r_bn2_g 0 0 sky130_fd_pr__nfet_01v8 w=4.8 nf=1 l=1
+xr_du5 r_du5_d r_du5_g 0 0 sky130_fd_pr__nfet_01v8 w=0.5 nf=1 l=8
+xr_ds5 r_ds5_d r_ds5_g r_ds5_s 0 sky130_fd_pr__nfet_01v8 w=0.42 nf=1 l=0.15
+xr_bm5 r_bm5_d r_bm5_g 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 nf=1 l=1
+xr_bm6 r_bm6_d r_bm6_g r_bm6_s 0 sky130_fd_pr__nfet_01v8_lvt w=5 nf=1 l=0.5
+xr_bp2 r_bp2_d r_bp2_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 nf=1 l=1
+xr_bp3 r_bp3_d r_bp3_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 nf=1 l=1
+xr_bp4 r_bp4_d r_bp4_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 nf=1 l=1
+xr_bp5 r_bp5_d r_bp5_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 nf=1 l=1
 
 vr_s1tb_d r_s1tb_d 0 0
 vr_s1tb_g r_s1tb_g 0 0
@@ -88,6 +101,31 @@ vr_c2m_d r_c2m_d 0 0
 vr_c2m_g r_c2m_g 0 0
 vr_c2n_d r_c2n_d 0 0
 vr_c2n_g r_c2n_g 0 0
+vr_bm2_d r_bm2_d 0 0
+vr_bm2_g r_bm2_g 0 0
+vr_bm2_s r_bm2_s 0 0
+vr_bn1_d r_bn1_d 0 0
+vr_bn1_g r_bn1_g 0 0
+vr_bn2_d r_bn2_d 0 0
+vr_bn2_g r_bn2_g 0 0
+vr_du5_d r_du5_d 0 0
+vr_du5_g r_du5_g 0 0
+vr_ds5_d r_ds5_d 0 0
+vr_ds5_g r_ds5_g 0 0
+vr_ds5_s r_ds5_s 0 0
+vr_bm5_d r_bm5_d 0 0
+vr_bm5_g r_bm5_g 0 0
+vr_bm6_d r_bm6_d 0 0
+vr_bm6_g r_bm6_g 0 0
+vr_bm6_s r_bm6_s 0 0
+vr_bp2_d r_bp2_d 0 0
+vr_bp2_g r_bp2_g 0 0
+vr_bp3_d r_bp3_d 0 0
+vr_bp3_g r_bp3_g 0 0
+vr_bp4_d r_bp4_d 0 0
+vr_bp4_g r_bp4_g 0 0
+vr_bp5_d r_bp5_d 0 0
+vr_bp5_g r_bp5_g 0 0
 
 * A CMFB amplifier that runs out of output range loses its gain, and the sensed
 * common mode then drifts off its reference by tenths of a volt.
@@ -168,6 +206,44 @@ alter vr_c2m_d dc = $&dm
 alter vr_c2m_g dc = $&db
 alter vr_c2n_d dc = $&cmc2_v
 alter vr_c2n_g dc = $&dm
+
+let pg = v(xdut.xlane.xbias.pg)
+let ng = v(xdut.xlane.xbias.ng)
+let sb = v(xdut.xlane.xbias.sb)
+let y = v(xdut.xlane.xbias.y)
+let pr = v(xdut.xlane.xbias.pr)
+let vx = v(xdut.vx)
+let ndac = v(xdut.xlane.ndac)
+let vref1 = v(xdut.xlane.vref1)
+let vref2 = v(xdut.xlane.vref2)
+let sink5 = v(xdut.xlane.xdac.sink5)
+let sel5 = v(xdut.xlane.xdac.sel5)
+let inp_v = v(inp)
+alter vr_bm2_d dc = $&pg
+alter vr_bm2_g dc = $&ng
+alter vr_bm2_s dc = $&sb
+alter vr_bn1_d dc = $&vref1
+alter vr_bn1_g dc = $&nbias
+alter vr_bn2_d dc = $&vref2
+alter vr_bn2_g dc = $&nbias
+alter vr_du5_d dc = $&sink5
+alter vr_du5_g dc = $&ndac
+alter vr_ds5_d dc = $&inp_v
+alter vr_ds5_g dc = $&sel5
+alter vr_ds5_s dc = $&sink5
+alter vr_bm5_d dc = $&y
+alter vr_bm5_g dc = $&vx
+alter vr_bm6_d dc = $&pr
+alter vr_bm6_g dc = $&y
+alter vr_bm6_s dc = $&vx
+alter vr_bp2_d dc = $&ng
+alter vr_bp2_g dc = $&pg
+alter vr_bp3_d dc = $&nbias
+alter vr_bp3_g dc = $&pr
+alter vr_bp4_d dc = $&ndac
+alter vr_bp4_g dc = $&pr
+alter vr_bp5_d dc = $&y
+alter vr_bp5_g dc = $&pg
 op
 
 * SATURATION MARGINS
@@ -187,19 +263,19 @@ foreach dev xr_c1o xr_c1m xr_c2o xr_c2m
   let vdsat = @m.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
   echo "headroom $dev $&vds $&vdsat"
 end
-foreach dev xbias.xm2 xbias.xn1 xbias.xn2 xdac.xunit5_1 xdac.xsw5_p
-  let vds = @m.xdut.xlane.{$dev}.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat = @m.xdut.xlane.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+foreach dev xr_bm2 xr_bn1 xr_bn2 xr_du5 xr_ds5
+  let vds = @m.{$dev}.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat = @m.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
   echo "headroom $dev $&vds $&vdsat"
 end
-foreach dev xbias.xm5 xbias.xm6
-  let vds = @m.xdut.xlane.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]
-  let vdsat = @m.xdut.xlane.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+foreach dev xr_bm5 xr_bm6
+  let vds = @m.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vdsat = @m.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   echo "headroom $dev $&vds $&vdsat"
 end
-foreach dev xbias.xp2 xbias.xp3 xbias.xp4 xbias.xp5
-  let vds = @m.xdut.xlane.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]
-  let vdsat = @m.xdut.xlane.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+foreach dev xr_bp2 xr_bp3 xr_bp4 xr_bp5
+  let vds = @m.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]
+  let vdsat = @m.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
   echo "headroom $dev $&vds $&vdsat"
 end
 .endc
