@@ -27,7 +27,7 @@ xsar rst_n clk cmp cal_swap trim5 trim4 trim3 trim2 trim1 trim0 cmp_en swap done
 erep_gate rep_gate 0 xdut.xlane.ndac 0 1
 brep_drain rep_drain 0 v = (v(inp) + v(inn))/2
 vrep_sense rep_drain rep_sink 0
-xrep rep_sink rep_gate 0 0 sky130_fd_pr__nfet_01v8 w=0.5 nf=1 l=8 ad=0.15 as=0.15 pd=2 ps=2 ; as xunit5_1 of trim_dac
+xrep rep_sink rep_gate 0 0 sky130_fd_pr__nfet_01v8 w=0.5 nf=1 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as xunit5_1 of trim_dac
 
 .control
 set num_threads=1
