@@ -1,4 +1,4 @@
-Grunion-RX trim DAC steps and monotonicity, the DAC alone
+* Grunion-RX trim DAC steps and monotonicity, the DAC alone
 .include ../spice/trim_dac.sp
 .include dac_steps.inc
 

@@ -14,7 +14,8 @@ set gap 0.6                ;# between guard rings of neighbours
 set trunk_pitch 1.0        ;# bit trunks over a unit column
 set bus_pitch 0.6
 set riser_pitch 0.9
-set track_pitch 0.5        ;# gate and sink tracks over a driver row
+set switch_gap 1.0         ;# a source drop beside the next ring's vss side
+set track_pitch 0.5        ;# gate tracks over the driver rows and under the switches
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 file mkdir build/layout
@@ -91,45 +92,75 @@ set array_bottom [expr {[unit_y -1] - $unit_high / 2.0}]
 set array_top [expr {[unit_y $rows] + $unit_high / 2.0}]
 set x_spine [expr {[unit_x $columns] + $unit_wide / 2.0 + 0.8}]
 
+# LEVELS ABOVE THE ARRAY
+# From the array up: the bit buses, the twelve gate tracks of the switches, the switch row with
+# the vss rail through it, and the inn and inp straps along the top edge.
+for {set k 0} {$k < 6} {incr k} {
+    set y_bus($k) [expr {$array_top + 0.7 + $k * $bus_pitch}]
+}
+for {set i 0} {$i < 12} {incr i} {
+    set y_gate($i) [expr {$y_bus(5) + 0.7 + $i * $track_pitch}]
+}
+for {set k 0} {$k < 6} {incr k} {
+    set level(sel_b$k) [expr {2 * (5 - $k)}]
+    set level(sel$k) [expr {2 * (5 - $k) + 1}]
+}
+set switch [list w [fingers $switch_w $switch_nf] l $switch_l nf $switch_nf topc 0 viagl 100]
+lassign [size_of $nmos {*}$switch] small_wide small_high
+set switch_pitch [expr {$small_wide + $switch_gap}]
+set y_switch [expr {$y_gate(11) + 0.5}]
+set y_strap [expr {$y_switch + $small_high + 0.5}]
+
+# SWITCH ROW
+# inn switches left of the axis, inp switches their mirror image on the right, bit 5 innermost.
+# Each drain rises straight to its strap, each source leaves through the gap on the axis side
+# and drops to its bus, and the ring side away from the axis carries vss.
+set x_pin 2.29
+for {set k 0} {$k < 6} {incr k} {
+    set x [expr {$x_pin + (5 - $k) * $switch_pitch}]
+    device sw${k}_n $nmos -$x $y_switch bottom {*}$switch
+    device sw${k}_p $nmos $x $y_switch bottom {*}$switch
+    select cell sw${k}_p
+    sideways
+    select clear
+}
+
 # DRIVER COLUMN
 # One row a bit, bit 0 at the bottom on the array's lowest rail. Left to right: first inverter
-# nMOS and pMOS, second inverter pMOS and nMOS, then the inn and inp switches. Neighbours share
-# the net of their facing strips, so each row joins them on metal1 across the gaps. The sink
-# risers stand between this column and the array.
+# nMOS and pMOS, second inverter pMOS and nMOS. Neighbours share the net of their facing strips,
+# so each row joins them on metal1 across the gaps. The gate risers stand between this column
+# and the array.
 set driver_n [list w [fingers $driver_w $driver_nf] l $driver_l nf $driver_nf botc 0 viagb 100]
 set driver_p [list w [fingers $driver_w $driver_nf] l $driver_l nf $driver_nf botc 0]
-set switch [list w [fingers $switch_w $switch_nf] l $switch_l nf $switch_nf botc 0 viagb 100]
-lassign [size_of $pmos {*}$driver_p] small_wide small_high
-set small_pitch [expr {$small_wide + $gap}]
-set row_pitch [expr {$small_high + 4 * $track_pitch + 0.6}]
+lassign [size_of $pmos {*}$driver_p] driver_wide driver_high
+set driver_pitch [expr {$driver_wide + $gap}]
+set row_pitch [expr {$driver_high + 3 * $track_pitch + 0.6}]
 
-for {set j 0} {$j < 6} {incr j} {
-    set x_riser([expr {5 - $j}]) [expr {-$x_spine - 1.0 - $j * $riser_pitch}]
+for {set i 0} {$i < 12} {incr i} {
+    set x_riser($i) [expr {-$x_spine - 1.0 - $i * $riser_pitch}]
 }
-set x_last [expr {$x_riser(0) - 0.8 - $small_wide / 2.0}]
-set slots {n1 p1 p2 n2 swn swp}
-foreach slot $slots j {0 1 2 3 4 5} {
-    set xd($slot) [expr {$x_last - (5 - $j) * $small_pitch}]
+set x_last [expr {$x_riser(11) - 0.8 - $driver_wide / 2.0}]
+set slots {n1 p1 p2 n2}
+foreach slot $slots j {0 1 2 3} {
+    set xd($slot) [expr {$x_last - (3 - $j) * $driver_pitch}]
 }
 for {set k 0} {$k < 6} {incr k} {
     set yb($k) [expr {$array_bottom + $k * $row_pitch}]
     foreach slot $slots {
-        switch $slot {
-            n1 - n2 { set gen $nmos; set params $driver_n; set inst drv${k}_$slot }
-            p1 - p2 { set gen $pmos; set params $driver_p; set inst drv${k}_$slot }
-            default { set gen $nmos; set params $switch; set inst sw${k}_[string index $slot 2] }
+        if {[string index $slot 0] eq "n"} {
+            device drv${k}_$slot $nmos $xd($slot) $yb($k) bottom {*}$driver_n
+        } else {
+            device drv${k}_$slot $pmos $xd($slot) $yb($k) bottom {*}$driver_p
         }
-        device $inst $gen $xd($slot) $yb($k) bottom {*}$params
-        set at($k,$slot) $inst
     }
 }
 
 # One well over both pMOS columns, since their own wells stand closer than the well spacing.
-set well_x1 [expr {$xd(p1) - $small_wide / 2.0 - 0.265}]
-set well_x2 [expr {$xd(p2) + $small_wide / 2.0 + 0.265}]
-rect nwell $well_x1 [expr {$yb(0) - 0.265}] $well_x2 [expr {$yb(5) + $small_high + 0.265}]
+set well_x1 [expr {$xd(p1) - $driver_wide / 2.0 - 0.265}]
+set well_x2 [expr {$xd(p2) + $driver_wide / 2.0 + 0.265}]
+rect nwell $well_x1 [expr {$yb(0) - 0.265}] $well_x2 [expr {$yb(5) + $driver_high + 0.265}]
 
-set x_spine_left [expr {$xd(n1) - $small_wide / 2.0 - 0.7}]
+set x_spine_left [expr {$xd(n1) - $driver_wide / 2.0 - 0.7}]
 set x_left [expr {$x_spine_left - 0.3}]
 
 refresh
@@ -154,9 +185,9 @@ for {set r 0} {$r < $rows} {incr r} {
         hwire metal2 $y [lindex $drain 0] [trunk_x $c $k]
         via2 [trunk_x $c $k] $y
         lappend trunk_rows($c,$k) $y
-        set y_gate [lindex [centre [lindex [gate_pads $t $inst top] 0]] 1]
-        via1 [unit_x $c] $y_gate
-        set y_ndac($r) $y_gate
+        set y_bar [lindex [centre [lindex [gate_pads $t $inst top] 0]] 1]
+        via1 [unit_x $c] $y_bar
+        set y_ndac($r) $y_bar
     }
 }
 
@@ -169,24 +200,66 @@ for {set r -1} {$r <= $rows} {incr r} {
 }
 
 # BIT BUSES
-# Above the array, bit 0 lowest. Each column's trunk of a bit rises to that bit's bus.
+# Above the array, bit 0 lowest. Each column's trunk of a bit rises to that bit's bus, and the
+# bus reaches the sources of that bit's two switches.
+proc drop_x {inst} {
+    global switch_gap
+    lassign [ring $inst] rx1 ry1 rx2 ry2
+    if {$rx1 < 0} { return [expr {$rx2 + $switch_gap / 2.0}] }
+    return [expr {$rx1 - $switch_gap / 2.0}]
+}
+
 for {set k 0} {$k < 6} {incr k} {
-    set y_bus($k) [expr {$array_top + 0.7 + $k * $bus_pitch}]
-    set x_end -1e9
+    set xs [list [drop_x sw${k}_n] [drop_x sw${k}_p]]
     for {set c 0} {$c < $columns} {incr c} {
         if {![info exists trunk_rows($c,$k)]} { continue }
         set x [trunk_x $c $k]
         vwire metal3 $x [tcl::mathfunc::min {*}$trunk_rows($c,$k)] $y_bus($k)
         via2 $x $y_bus($k)
-        set x_end [expr {max($x_end, $x)}]
+        lappend xs $x
     }
-    hwire metal2 $y_bus($k) $x_riser($k) $x_end
-    via2 $x_riser($k) $y_bus($k)
+    hwire metal2 $y_bus($k) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
+
+# SWITCH WIRING
+# A source crosses its ring on metal1 into the gap on the axis side and drops there past the
+# gate tracks to its bus. The gate contact below takes its track, the drain strip rises to its
+# strap, and a via on each ring's metal side meets the vss rail through the row.
+set y_row [strip_mid sw0_n]
+foreach side {n p} sign {-1 1} {
+    set drains {}
+    for {set k 0} {$k < 6} {incr k} {
+        set inst sw${k}_$side
+        lassign [ring $inst] rx1 ry1 rx2 ry2
+        lassign [strips $t $inst] left right
+        set x_drop [drop_x $inst]
+        if {$sign < 0} {
+            lassign [list [lindex $right 0] [lindex $left 0] $rx1] x_source x_drain x_vss
+        } else {
+            lassign [list [lindex $left 0] [lindex $right 0] $rx2] x_source x_drain x_vss
+        }
+        hwire metal1 $y_row $x_source $x_drop 0.23
+        vwire metal1 $x_drop $y_bus($k) $y_row 0.26
+        via1 $x_drop $y_bus($k)
+        if {$sign < 0} { set net sel_b$k } else { set net sel$k }
+        lassign [centre [lindex [inst_rects $t $inst polycont] 0]] x_gate y_pad
+        vwire metal1 $x_gate $y_gate($level($net)) $y_pad 0.26
+        via1 $x_gate $y_gate($level($net))
+        set x_track($net) $x_gate
+        vwire metal1 $x_drain $y_row $y_strap 0.23
+        via1 $x_drain $y_strap
+        lappend drains $x_drain
+        via1 $x_vss $y_row
+    }
+    set ends [concat $drains [expr {$sign * $x_pin}]]
+    hwire metal2 $y_strap [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
+}
+hwire metal2 $y_row -$x_spine $x_spine
 
 # DRIVER ROWS WIRING
 # Strips that face each other join on metal1 across the gap; a metal1 jog in the gap rises
-# to the net's track. Tracks over each row from the bottom: trim, sel_b, sel, sink.
+# to the net's track. Tracks over each row from the bottom: trim, sel_b, sel. The sel_b and
+# sel tracks end on their risers, which climb to the gate tracks of the switches.
 proc strip_of {inst side} {
     set s [strips $::t $inst]
     if {$side eq "left"} { return [lindex $s 0 0] }
@@ -217,17 +290,25 @@ proc gate_to_track {inst y_track} {
     return $x
 }
 
+proc riser {net x_from y_from} {
+    global level x_riser y_gate x_track
+    set x $x_riser($level($net))
+    set y_to $y_gate($level($net))
+    hwire metal2 $y_from $x_from $x
+    via2 $x $y_from
+    vwire metal3 $x $y_from $y_to
+    via2 $x $y_to
+    hwire metal2 $y_to $x $x_track($net)
+}
+
 set x_vdd [expr {([lindex [ring drv0_p1] 2] + [lindex [ring drv0_p2] 0]) / 2.0}]
-set x_inn [strip_of sw0_n left]
-set x_inp [strip_of sw0_p right]
 
 for {set k 0} {$k < 6} {incr k} {
-    foreach slot $slots { set $slot $at($k,$slot) }
+    foreach slot $slots { set $slot drv${k}_$slot }
     set y [strip_mid $n1]
-    set y_trim [expr {$yb($k) + $small_high + 0.3}]
+    set y_trim [expr {$yb($k) + $driver_high + 0.3}]
     set y_selb [expr {$y_trim + $track_pitch}]
     set y_sel [expr {$y_selb + $track_pitch}]
-    set y_sink($k) [expr {$y_sel + $track_pitch}]
 
     body_tie $n1 left $y
     body_tie $p1 right $y
@@ -237,19 +318,18 @@ for {set k 0} {$k < 6} {incr k} {
     # sel_b
     set x_jog [joined $n1 $p1 $y]
     to_track $x_jog $y $y_selb
-    set xs [list $x_jog]
-    foreach inst [list $p2 $n2 $swn] { lappend xs [gate_to_track $inst $y_selb] }
-    hwire metal2 $y_selb [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    foreach inst [list $p2 $n2] { gate_to_track $inst $y_selb }
+    riser sel_b$k $x_jog $y_selb
 
     # sel
     set x_jog [joined $p2 $n2 $y]
     to_track $x_jog $y $y_sel
-    hwire metal2 $y_sel $x_jog [gate_to_track $swp $y_sel]
+    riser sel$k $x_jog $y_sel
 
     # trim
-    set xs [list $x_left]
+    set xs [list [expr {$x_left + 0.16}]]
     foreach inst [list $n1 $p1] { lappend xs [gate_to_track $inst $y_trim] }
-    hwire metal2 $y_trim $x_left [tcl::mathfunc::max {*}$xs]
+    hwire metal2 $y_trim [lindex $xs 0] [tcl::mathfunc::max {*}$xs]
     set y_port(trim$k) $y_trim
 
     # vdd
@@ -257,34 +337,8 @@ for {set k 0} {$k < 6} {incr k} {
     stack12 $x_vdd $y
     lappend vdd_rows $y
 
-    # sink, inn and inp
-    set x_jog [joined $swn $swp $y]
-    to_track $x_jog $y $y_sink($k)
-    hwire metal2 $y_sink($k) $x_jog $x_riser($k)
-    via2 $x_riser($k) $y_sink($k)
-    vwire metal3 $x_riser($k) $y_sink($k) $y_bus($k)
-    stack12 $x_inn $y
-    stack12 $x_inp $y
-    lappend input_rows $y
-
-    hwire metal1 $yb($k) $x_spine_left [lindex [ring $swp] 2] 0.23
-}
-
-# INPUTS
-# inn and inp leave the switch column over the buses and climb to the top edge at 2.29 um
-# either side of the axis, under the core's own input pins.
-set x_pin 2.29
-set y_inn [expr {$y_bus(5) + 0.8}]
-set y_inp [expr {$y_inn + 0.6}]
-set y_pin [expr {$y_inp + 1.2}]
-set y_first [tcl::mathfunc::min {*}$input_rows]
-foreach {x_trunk y_run x} [list $x_inn $y_inn -$x_pin $x_inp $y_inp $x_pin] {
-    vwire metal3 $x_trunk $y_first $y_run
-    via2 $x_trunk $y_run
-    hwire metal2 $y_run $x_trunk $x
-    via2 $x $y_run
-    vwire metal3 $x $y_run $y_pin
-    via2 $x $y_pin
+    # vss rail
+    hwire metal1 $yb($k) $x_spine_left [lindex [ring $n2] 2] 0.23
 }
 
 # NDAC
@@ -292,7 +346,7 @@ foreach {x_trunk y_run x} [list $x_inn $y_inn -$x_pin $x_inp $y_inp $x_pin] {
 # feeds one track a unit row.
 set y_ndac_in [expr {$array_bottom - 0.8}]
 set x_ndac [unit_x -1]
-hwire metal2 $y_ndac_in $x_left $x_ndac
+hwire metal2 $y_ndac_in [expr {$x_left + 0.16}] $x_ndac
 via2 $x_ndac $y_ndac_in
 vwire metal3 $x_ndac $y_ndac_in $y_ndac([expr {$rows - 1}])
 for {set r 0} {$r < $rows} {incr r} {
@@ -301,25 +355,29 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 
 # SUPPLIES
-# vss: a strap along the bottom edge under the three metal1 spines. vdd: the pMOS trunk
-# rises to a strap at the top of the left edge.
+# vss: a strap along the bottom edge under three metal1 spines, the two beside the array
+# rising to the rail through the switch row. vdd: the pMOS trunk rises to a strap at the top
+# of the left edge.
 set y_vss [expr {$y_ndac_in - 1.4}]
-set vss_half 0.8
-hwire metal2 $y_vss $x_left $x_spine [expr {2 * $vss_half}]
+hwire metal2 $y_vss [expr {$x_left + 0.8}] $x_spine 1.6
+vwire metal1 $x_spine_left $y_vss $yb(5) 0.6
+foreach x [list -$x_spine $x_spine] {
+    vwire metal1 $x $y_vss $y_row 0.6
+    via1 $x $y_row
+}
 foreach x [list $x_spine_left -$x_spine $x_spine] {
-    vwire metal1 $x $y_vss [expr {$x == $x_spine_left ? $yb(5) : $array_top - $unit_high}] 0.6
     foreach dy {-0.45 0 0.45} { via1 $x [expr {$y_vss + $dy}] }
 }
 
-set y_vdd [expr {$y_sink(5) + 1.4}]
+set y_vdd [expr {$yb(5) + $row_pitch + 0.6}]
 vwire metal3 $x_vdd [tcl::mathfunc::min {*}$vdd_rows] $y_vdd
-hwire metal2 $y_vdd $x_left $x_vdd 1.6
+hwire metal2 $y_vdd [expr {$x_left + 0.8}] $x_vdd 1.6
 foreach dy {-0.5 0 0.5} { via2 $x_vdd [expr {$y_vdd + $dy}] }
 
 # PORTS
 # Labelled in the schematic's port order.
-port_label inp $x_pin $y_pin
-port_label inn -$x_pin $y_pin
+port_label inp $x_pin $y_strap
+port_label inn -$x_pin $y_strap
 for {set k 5} {$k >= 0} {incr k -1} {
     port_label trim$k [expr {$x_left + 0.2}] $y_port(trim$k)
 }
