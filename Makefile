@@ -23,14 +23,17 @@ pattern: benches/chain_pattern.inc
 benches/chain_pattern.inc: tools/prbs7.py
 	$(PYTHON) tools/prbs7.py > $@
 
-# DRAWN BLOCKS
-# Every block script writes its cells into build/layout, which is drawn anew each time.
+# DRAWN BLOCKS AND THE LANE MACRO
+# Every block script writes its cells into build/layout, which is drawn anew each time, and the
+# macro is drawn last from the blocks' cells. Its LVS reference is the lane's top level without
+# the wire-load capacitors, which stand in for the macro's wiring in the lane's benches.
 # The kit's generators name a cell by a hash of its parameters, so two blocks that use the
 # same device write the same cell.
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 BLOCKS := tia_core trim_dac
+MACRO := grunion_rx
 
 layout:
 	rm -rf build/layout && mkdir -p build
@@ -40,6 +43,14 @@ layout:
 			|| { cat build/$$block.magic.log; exit 1; }; \
 		test -f build/layout/$$block.gds || { cat build/$$block.magic.log; exit 1; }; \
 	done
+	@if [ -f layout/$(MACRO).tcl ]; then \
+		echo "== drawing $(MACRO)"; \
+		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$(MACRO).tcl < /dev/null > build/$(MACRO).magic.log 2>&1 \
+			&& test -f build/layout/$(MACRO).gds -a -f build/layout/$(MACRO).lef \
+			|| { cat build/$(MACRO).magic.log; exit 1; }; \
+	fi
+	@mkdir -p build/lvs
+	sed -e '/^cwire_/d' -e '/^\.include/d' spice/$(MACRO).sp > build/lvs/$(MACRO).sp
 
 # The lane's benches take each extraction with a device's fingers joined into one instance
 # again, as in the schematic, which runs them about twice as fast.
