@@ -20,6 +20,7 @@ layers = [
     (69, 20, 0xd89c2a, 3),   # metal2
     (70, 20, 0x2ab3b3, 4),   # metal3
     (71, 20, 0xb04a9c, 2),   # metal4
+    (72, 20, 0xe07b39, 4),   # metal5
     (89, 44, 0xe0e0e0, 9),   # MIM top plate
     (83, 44, 0x000000, 0),   # text
 ]
