@@ -100,8 +100,8 @@ xmd_31 ndac ndac vss vss sky130_fd_pr__nfet_01v8 w=0.5 nf=1 l=8 ad=0.145 as=0.14
 xmd_32 ndac ndac vss vss sky130_fd_pr__nfet_01v8 w=0.5 nf=1 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; matches xmd_1
 
 * COMMON-MODE REFERENCES
-* Each replica is the load in parallel copies as units of the load's own resistor in series,
-* so it keeps the load's ratio of body to end resistance at every corner.
+* Each replica is a series string of the unit that its load is made of, so that it keeps the
+* load's share of end resistance at every corner.
 xr1_1 vdd r1_1 vss sky130_fd_pr__res_high_po_2p85 l=15.65 ; 26 stage 1 loads in parallel are 13 of their units in series
 xr1_2 r1_1 r1_2 vss sky130_fd_pr__res_high_po_2p85 l=15.65 ; matches xr1_1
 xr1_3 r1_2 r1_3 vss sky130_fd_pr__res_high_po_2p85 l=15.65 ; matches xr1_1
