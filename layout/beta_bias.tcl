@@ -242,6 +242,7 @@ refresh
 
 # The MIM's bottom plate and its via3 strip stand past its ring on the right.
 set x_right [expr {max($x + 0.6, [tcl::mathfunc::max {*}[lmap r [inst_rects $t xcy metal3] {lindex $r 2}]] + 0.3)}]
+set x_edge [expr {$x_right - 0.16}]    ;# where a port track's centre line ends, flush with the edge
 set y_top [expr {$p_top + 1.4}]
 
 
@@ -367,12 +368,12 @@ drop xmb 1 $y_unit_gate
 
 # LOWER CHANNEL WIRING
 riser [expr {[lindex [strip xm6 0] 0] + 0.4}] [dict get $lower vx] $s_low
-hwire metal2 [dict get $lower vx] $foot(vx) $x_right
+hwire metal2 [dict get $lower vx] $foot(vx) $x_edge
 foreach {net inst} {vref1 xn1 vref2 xn2} {
     set x [lindex [strip $inst 1] 0]
     stack12 $x $s_low
     riser $x [dict get $lower $net] $s_low
-    hwire metal2 [dict get $lower $net] [expr {min($x, $foot($net))}] $x_right
+    hwire metal2 [dict get $lower $net] [expr {min($x, $foot($net))}] $x_edge
 }
 
 
@@ -495,8 +496,8 @@ hwire metal3 $y_ndac [expr {$xc + $half - 1.0}] $x_ndac
 riser $x_ndac $y_ndac [track ndac]
 lappend reach(ndac) $x_ndac
 
-lappend reach(nbias) $x_right
-lappend reach(vxg) $x_right
+lappend reach(nbias) $x_edge
+lappend reach(vxg) $x_edge
 foreach net [dict keys $upper] {
     hwire metal2 [track $net] [tcl::mathfunc::min {*}$reach($net)] [tcl::mathfunc::max {*}$reach($net)]
 }
@@ -506,7 +507,7 @@ foreach net [dict keys $upper] {
 # Labelled in the schematic's port order, all on the right edge.
 set x_port [expr {$x_right - 0.2}]
 port_label nbias $x_port [track nbias]
-hwire metal2 $y_ndac $x_ndac $x_right
+hwire metal2 $y_ndac $x_ndac $x_edge
 port_label ndac $x_port $y_ndac
 port_label vref1 $x_port [dict get $lower vref1]
 port_label vref2 $x_port [dict get $lower vref2]
