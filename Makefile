@@ -30,7 +30,7 @@ benches/chain_pattern.inc: tools/prbs7.py
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-BLOCKS := tia_core
+BLOCKS := tia_core strongarm
 
 layout:
 	rm -rf build/layout && mkdir -p build

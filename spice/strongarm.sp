@@ -78,18 +78,4 @@ xrst_nb cmpb cmp rst_mid vss sky130_fd_pr__nfet_01v8 w=0.84 nf=1 l=0.15 ad=0.24 
 xrst_na rst_mid rstn rst_low vss sky130_fd_pr__nfet_01v8 w=0.84 nf=1 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matches xset_na
 xrst_ne rst_low cmp_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 nf=1 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; third in series, its speed no longer matters after the decision
 
-* ESTIMATED WIRE LOAD
-cw_inp inp vss 2f ; estimated wire load
-cw_inn inn vss 2f ; estimated wire load
-cw_gp gp vss 2f ; estimated wire load
-cw_gn gn vss 2f ; estimated wire load
-cw_swap_d swap_d vss 2f ; estimated wire load
-cw_swap_b swap_b vss 2f ; estimated wire load
-cw_tail tail vss 2f ; estimated wire load
-cw_dinp dinp vss 1f ; estimated wire load
-cw_dinn dinn vss 1f ; estimated wire load
-cw_outp outp vss 1f ; estimated wire load
-cw_outn outn vss 1f ; estimated wire load
-cw_clkg clkg vss 2f ; estimated wire load
-
 .ends strongarm
