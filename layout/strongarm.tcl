@@ -31,8 +31,7 @@ set pmos sky130_fd_pr__pfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
 
 # PLACEMENT HELPERS
-# Every device of the differential core has a mirror image across x = 0 on the
-# other side, flipped so that the two are exact images.
+# The right-hand device is flipped so that the two are exact mirror images.
 proc mirrored {left right gen x y align args} {
     device $left $gen -$x $y $align {*}$args
     device $right $gen $x $y $align {*}$args
@@ -41,7 +40,7 @@ proc mirrored {left right gen x y align args} {
     select clear
 }
 
-# A device turned a quarter, centred on x with its ring top on y_top.
+# Quarter turn, centred on x, ring top on y_top
 proc turned {inst gen x y_top args} {
     box values 0um 0um 0um 0um
     magic::gencell sky130::$gen $inst {*}$args
@@ -61,24 +60,20 @@ proc centre_x {inst} {
 }
 
 # WIRING HELPERS
-proc strip_x {inst k} { return [lindex [strips $::t $inst] $k 0] }
-
 proc strip_mid_y {inst k} {
     lassign [lindex [strips $::t $inst] $k] x y1 y2
     return [expr {($y1 + $y2) / 2.0}]
 }
 
-# Strip k of a device, on the side of the axis given by s: 0 is the outer
-# strip and 1 the inner one, whichever way the device is flipped.
+# Outer (k = 0) or inner (k = 1) strip on side s of the axis
 proc side_strip {inst s k} {
     set all [strips $::t $inst]
     if {$s > 0} { set all [lreverse $all] }
     return [lindex $all [expr {$k == 0 ? 0 : [llength $all] - 1}]]
 }
 
-# Joins the gate pads of one side with a bar reaching the columns in reach,
-# and returns where a via sits with its pad growing away from the channel.
-# A device with one gate contact has it listed as bottom whichever end it is.
+# Gate bar out to the columns in reach, returning the via height. gate_pads
+# lists a lone gate contact as bottom, whichever end it is drawn at.
 proc gate_via {inst side {reach {}}} {
     set pads [gate_pads $::t $inst $side]
     if {[llength $pads] == 0} { set pads [gate_pads $::t $inst bottom] }
@@ -95,7 +90,7 @@ proc gate_via {inst side {reach {}}} {
     return [expr {$y2 - 0.16}]
 }
 
-# A strip joined to its ring on metal1, at the end where the ring carries metal1.
+# Strip to its ring on metal1
 proc strip_to_ring {inst strip end} {
     lassign $strip x y1 y2
     lassign [ring $inst] rx1 ry1 rx2 ry2
@@ -106,7 +101,7 @@ proc strip_to_ring {inst strip end} {
     }
 }
 
-# A strip brought out on metal2 to a metal3 column at x, via at height y.
+# Strip out on metal2 to a metal3 column
 proc strip_out {strip x y} {
     set xs [lindex $strip 0]
     via1 $xs $y
@@ -114,7 +109,7 @@ proc strip_out {strip x y} {
     via2 $x $y
 }
 
-# A metal3 column from a gate via at (x, y) to a metal2 track.
+# Gate via down or up to a track
 proc gate_drop {x y track} {
     stack12 $x $y
     vwire metal3 $x $y $track
@@ -126,11 +121,11 @@ proc span {xs} {
 }
 
 # Two nets swap tracks across the axis. The one on y_lo at the left climbs on
-# metal2 to a metal3 bridge and leaves on y_hi at the right; the other runs on
-# to the axis, drops under the bridge and leaves on y_lo, all on metal2. It
-# carries dummy via pads at its corners so that both nets have the same via
-# metal: in Magic's extraction this leaves 0.01 fF between their capacitances,
-# where a crossing drawn wholly on metal3 for one net left 0.09 fF.
+# metal2 to a metal3 bridge and leaves on y_hi at the right. The other runs on
+# to the axis, passes under the bridge and leaves on y_lo, all on metal2, with
+# dummy via pads at its corners so that both nets carry the same via metal.
+# In a test cell Magic's extraction put their ground capacitances 0.01 fF
+# apart, where a crossing drawn wholly on metal3 for one net gave 0.09 fF.
 proc twist {y_lo y_hi} {
     set j $::twist_x
     set y_c [expr {($y_lo + $y_hi) / 2.0}]
@@ -151,7 +146,7 @@ proc twist {y_lo y_hi} {
 # innermost, so each conducting pair is a mirror image. Gates on top.
 set switch_params [list w [fingers $switch_w $switch_nf] l $switch_l nf $switch_nf \
         topc 1 botc 0 viagb 100 viagt 100]
-lassign [size_of $plvt {*}$switch_params] switch_wide switch_high
+lassign [size_of $plvt {*}$switch_params] switch_wide
 set switch_inner [expr {($switch_wide + $gap) / 2.0}]
 set switch_outer [expr {3 * $switch_inner}]
 mirrored xsw_pp xsw_nn $plvt $switch_outer 0 bottom {*}$switch_params
@@ -166,8 +161,8 @@ set y_g_hi [expr {$y_g_lo + 1.6}]
 
 # PAIR ROW
 # D A B B A | B A A B D with A = xin_p and B = xin_n: common centroid on the
-# axis, each half the mirror image of the other with A and B exchanged.
-# Slots from the axis outwards: own side, other side, other side, own side, dummy.
+# axis, and each half the mirror image of the other with A and B exchanged.
+# Slots listed from the axis outwards.
 set pair_params [list w [fingers $pair_w 1] l $pair_l nf 1 viagb 100 viagt 100]
 lassign [size_of $nmos {*}$pair_params] pair_wide
 set pair_pitch [expr {$pair_wide + $gap}]
@@ -193,7 +188,7 @@ set pair_top [lindex [ring xin_p2] 3]
 # precharge of the output, first and second buffer.
 set latch_x 4.0
 set n_params [list w $latch_n_w l $latch_n_l nf 1 topc 1 botc 0 viagt 100]
-lassign [size_of $nmos {*}$n_params] latch_n_wide latch_n_high
+set latch_n_high [lindex [size_of $nmos {*}$n_params] 1]
 set y_n_top [expr {$pair_top + 1.0 + $latch_n_high}]
 set y_x_lo [expr {$y_n_top + 0.8}]
 set y_x_hi [expr {$y_x_lo + 1.6}]
@@ -205,26 +200,24 @@ mirrored xlat_pp xlat_pn $plvt $latch_x $y_p0 bottom \
 set y_p_top [lindex [ring xlat_pp] 3]
 turned xtail $nmos 0 $y_n_top w $tail_w l $tail_l nf 1 viagl 100
 
-set n_gate_top [list l $short_l nf 1 topc 1 botc 0 viagb 100 viagt 100]
-set p_gate_top [list l $short_l nf 1 topc 1 botc 0 viagb 100 viagt 100]
-set p_gate_bottom [list l $short_l nf 1 topc 0 botc 1 viagb 100 viagt 100]
-lassign [size_of $pmos w $precharge_w {*}$p_gate_top] small_wide
+set gate_top [list l $short_l nf 1 topc 1 botc 0 viagb 100 viagt 100]
+set gate_bottom [list l $short_l nf 1 topc 0 botc 1 viagb 100 viagt 100]
+lassign [size_of $pmos w $precharge_w {*}$gate_top] small_wide
 set small_pitch [expr {$small_wide + $gap}]
 set pre_d_x [expr {$latch_x + [lindex [size xlat_pp] 0] / 2.0 + $gap + $small_wide / 2.0}]
 set pre_o_x [expr {$pre_d_x + $small_pitch}]
 set buf1_x [expr {$pre_o_x + $small_pitch}]
 set buf2_x [expr {$buf1_x + $small_pitch}]
-mirrored xpre_dp xpre_dn $pmos $pre_d_x $y_p_top top w $precharge_w {*}$p_gate_top
-mirrored xpre_on xpre_op $pmos $pre_o_x $y_p_top top w $precharge_w {*}$p_gate_top
-mirrored xbuf_nn1 xbuf_np1 $nmos $buf1_x $y_n_top top w 0.84 {*}$n_gate_top
-mirrored xbuf_pn1 xbuf_pp1 $pmos $buf1_x $y_p0 bottom w 0.42 {*}$p_gate_bottom
-mirrored xbuf_nn2 xbuf_np2 $nmos $buf2_x $y_n_top top w 0.42 {*}$n_gate_top
-mirrored xbuf_pn2 xbuf_pp2 $pmos $buf2_x $y_p0 bottom w 0.84 {*}$p_gate_bottom
+mirrored xpre_dp xpre_dn $pmos $pre_d_x $y_p_top top w $precharge_w {*}$gate_top
+mirrored xpre_on xpre_op $pmos $pre_o_x $y_p_top top w $precharge_w {*}$gate_top
+mirrored xbuf_nn1 xbuf_np1 $nmos $buf1_x $y_n_top top w 0.84 {*}$gate_top
+mirrored xbuf_pn1 xbuf_pp1 $pmos $buf1_x $y_p0 bottom w 0.42 {*}$gate_bottom
+mirrored xbuf_nn2 xbuf_np2 $nmos $buf2_x $y_n_top top w 0.42 {*}$gate_top
+mirrored xbuf_pn2 xbuf_pp2 $pmos $buf2_x $y_p0 bottom w 0.84 {*}$gate_bottom
 
 # LOGIC ROWS
-# Above the clock bar, columns of a pMOS over an nMOS with one gate net:
-# swap inverters, set NAND, clock NAND and its inverter on the axis, then the
-# reset NAND. nMOS stacks are joined on metal1 across their neighbouring rings.
+# Columns of a pMOS over an nMOS sharing a gate: swap inverters, set NAND,
+# clock NAND, its inverter on the axis, reset NAND.
 set y_clock [expr {$y_p_top + 0.8}]
 set columns {
     swd1 xswd_p1 0.84 xswd_n1 0.42
@@ -240,8 +233,7 @@ set columns {
 }
 set logic_n_high 0
 foreach {col p wp n wn} $columns {
-    lassign [size_of $nmos w $wn {*}$n_gate_top] wide high
-    set logic_n_high [expr {max($logic_n_high, $high)}]
+    set logic_n_high [expr {max($logic_n_high, [lindex [size_of $nmos w $wn {*}$gate_top] 1])}]
 }
 set y_ln_top [expr {$y_clock + 1.6 + $logic_n_high}]
 set logic_tracks 7
@@ -249,16 +241,12 @@ set y_lp0 [expr {$y_ln_top + 1.6 + ($logic_tracks - 1) * $pitch}]
 set k -6
 foreach {col p wp n wn} $columns {
     set column_x($col) [expr {$k * $small_pitch}]
-    device $n $nmos $column_x($col) $y_ln_top top w $wn {*}$n_gate_top
-    device $p $pmos $column_x($col) $y_lp0 bottom w $wp {*}$p_gate_bottom
-    set logic_p($col) $p
-    set logic_n($col) $n
+    device $n $nmos $column_x($col) $y_ln_top top w $wn {*}$gate_top
+    device $p $pmos $column_x($col) $y_lp0 bottom w $wp {*}$gate_bottom
     incr k
 }
 
 # EDGE COLUMNS
-# Metal3 columns beside the core: setn and rstn up from the second buffers,
-# swap_b and swap_d down to the crossbar, then the supply straps.
 set core_x [expr {[lindex [ring xbuf_pp2] 2] + 0.6}]
 set x_setn [expr {-$core_x}]
 set x_rstn $core_x
@@ -271,24 +259,23 @@ set x_edge [expr {$x_vss - $strap_w / 2.0}]
 refresh
 
 # CROSSBAR WIRING
-# Each side, p side first: its input, its own and the other gate net, its
-# drain node and latch output, and its outer and inner switch.
+# Side, input, outer and inner switch
 set sides {
-    -1 inp gp gn dinp outn xsw_pp xsw_pn
-     1 inn gn gp dinn outp xsw_nn xsw_np
+    -1 inp xsw_pp xsw_pn
+     1 inn xsw_nn xsw_np
 }
 lassign [lindex [strips $t xsw_pp] 0] sx sy1 sy2
 set y_sw_drain [expr {$sy1 + 0.5}]
 set y_sw_source [expr {$sy2 - 0.5}]
 set y_port -0.8
-foreach {s in own other drain out outer inner} $sides {
+foreach {s in outer inner} $sides {
     set xs [concat [sd_vias $outer 1 $y_sw_drain] [sd_vias $inner 1 $y_sw_drain]]
     hwire metal2 $y_sw_drain {*}[span $xs]
     set x [expr {$s * 2 * $switch_inner}]
     vwire metal2 $x $y_sw_drain $y_port
     set port($in) [list $x $y_port]
 
-    # sources up to the gate channel, own net low and the other high
+    # sources up, own gate net low
     foreach {inst track x_riser} [list $outer $y_g_lo [expr {$switch_outer + 1.28}] \
             $inner $y_g_hi [expr {$switch_inner - 1.28}]] {
         hwire metal2 $y_sw_source {*}[span [sd_vias $inst 0 $y_sw_source]]
@@ -309,17 +296,14 @@ hwire metal2 $y_swap_b $x_swap_b $switch_inner
 ring_rails xsw_pp $x_vdd [lindex [ring xsw_nn] 2]
 
 # PAIR WIRING
-# Gates drop to the gate channel, drains go to two tracks low in the row and
-# sources to the tail track high in the row. Drains are the inner strips.
+# Inner strips are drains, on two tracks low in the row, own net lowest.
 lassign [lindex [strips $t xin_p1] 0] px py1 py2
 set y_d_lo [expr {$py1 + 1.0}]
 set y_d_hi [expr {$y_d_lo + 1.6}]
 set y_tail [expr {$py2 - 0.7}]
-foreach {s in own other drain out outer inner} $sides {
-    set k 0
+foreach s {-1 1} {
     foreach {left right role} $pair_slots {
         set inst [expr {$s < 0 ? $left : $right}]
-        incr k
         if {$role eq "dummy"} {
             tie_dummy $inst
             continue
@@ -345,7 +329,7 @@ foreach {s in own other drain out outer inner} $sides {
 hwire metal2 $y_tail {*}[span $reach(tail)]
 ring_rails dummy_p $x_vss [lindex [ring dummy_n] 2]
 
-# Tracks of both sides end at the twist
+# Tracks end at the twists
 foreach track [list $y_g_lo $y_g_hi $y_d_lo $y_d_hi] {
     foreach s {-1 1} {
         hwire metal2 $track {*}[span [concat [expr {$s * $twist_x}] $reach($s,$track)]]
@@ -355,9 +339,8 @@ twist $y_g_lo $y_g_hi
 twist $y_d_lo $y_d_hi
 
 # TAIL
-# The tail is turned so that its gate contacts face the two clock branches
-# and its drain faces the pair: tail strip down to the tail track, the other
-# to the ring, gate contacts out to the branches.
+# Turned, so that its two gate contacts face the clock branches alike and its
+# drain faces the pair.
 set x_branch 2.1
 set cuts [lsort -command by_y [inst_rects $t xtail ndiffc]]
 lassign [centre [lindex $cuts 0]] xc y_cut
@@ -374,15 +357,13 @@ foreach cut [inst_rects $t xtail polycont] {
 set y_tail_gate $y_gate
 
 # LATCH WIRING
-# Each side, p side first: latch nMOS and pMOS, drain and output precharge,
-# first and second buffer as nMOS and pMOS.
+# Side, latch nMOS and pMOS, precharges, first and second buffer
 set latch_sides {
     -1 xlat_np xlat_pp xpre_dp xpre_on xbuf_nn1 xbuf_pn1 xbuf_nn2 xbuf_pn2
      1 xlat_nn xlat_pn xpre_dn xpre_op xbuf_np1 xbuf_pp1 xbuf_np2 xbuf_pp2
 }
 foreach {s n_latch p_latch pre_d pre_o n_buf1 p_buf1 n_buf2 p_buf2} $latch_sides {
-    # drain node from the low drain track up to its precharge, with a branch
-    # to the latch nMOS source on the way
+    # drain node riser
     lassign [side_strip $pre_d $s 1] x_riser
     set y_pre [strip_mid_y $pre_d [expr {$s < 0 ? 1 : 0}]]
     via2 $x_riser $y_d_lo
@@ -391,7 +372,7 @@ foreach {s n_latch p_latch pre_d pre_o n_buf1 p_buf1 n_buf2 p_buf2} $latch_sides
     set strip [side_strip $n_latch $s 0]
     strip_out $strip $x_riser [expr {([lindex $strip 1] + [lindex $strip 2]) / 2.0}]
 
-    # latch drains to the low channel track, gates to the high one
+    # latch drains low, gates high
     lassign [side_strip $n_latch $s 1] xn yn1 yn2
     lassign [side_strip $p_latch $s 1] xp yp1 yp2
     set x_out [expr {($xn + $xp) / 2.0}]
@@ -408,7 +389,7 @@ foreach {s n_latch p_latch pre_d pre_o n_buf1 p_buf1 n_buf2 p_buf2} $latch_sides
     via2 $x_gate $y_x_hi
     strip_to_ring $p_latch [side_strip $p_latch $s 0] top
 
-    # precharge: drains on the inner strips, sources to the ring, gates up to the clock bar
+    # precharges
     foreach inst [list $pre_d $pre_o] {
         strip_to_ring $inst [side_strip $inst $s 0] bottom
         set x [centre_x $inst]
@@ -423,8 +404,7 @@ foreach {s n_latch p_latch pre_d pre_o n_buf1 p_buf1 n_buf2 p_buf2} $latch_sides
     vwire metal3 $x $y $y_x_lo
     via2 $x $y_x_lo
 
-    # buffers: gates on the channel, drains on the outer strips out to a
-    # column beyond the device, sources on the inner strips to the rings
+    # buffers, drains on the outer strips
     set x_setp [expr {$s * ($buf1_x + $small_pitch / 2.0)}]
     set x_set [expr {$s * $core_x}]
     foreach {n p track x_drain} [list $n_buf1 $p_buf1 $y_x_lo $x_setp $n_buf2 $p_buf2 $y_x_hi $x_set] {
@@ -450,7 +430,7 @@ foreach {s n_latch p_latch pre_d pre_o n_buf1 p_buf1 n_buf2 p_buf2} $latch_sides
     hwire metal2 $y_x_lo [expr {$s * $twist_x}] [centre_x $n_buf1]
     hwire metal2 $y_x_hi [expr {$s * $twist_x}] $x_gate
 
-    # clock branch from the clock bar down to the tail gate
+    # clock branch
     set x [expr {$s * $x_branch}]
     vwire metal3 $x $y_tail_gate $y_clock
     via2 $x $y_clock
@@ -466,7 +446,7 @@ foreach x {-1.3 1.3} {
 hwire metal2 $y_clock -$pre_o_x $pre_o_x
 
 # LOGIC WIRING
-# Channel tracks from the bottom, with the nets that share one.
+# Channel tracks from the bottom
 set y_track [expr {$y_ln_top + 0.8}]
 foreach nets {cmp {cmp_en rstn} clk {swap cmpb} {clkb swap_b} swap_d setn} {
     foreach net $nets { set logic_track($net) $y_track }
@@ -474,7 +454,7 @@ foreach nets {cmp {cmp_en rstn} clk {swap cmpb} {clkb swap_b} swap_d setn} {
 }
 set gate_net {swd1 swap swd2 swap_b set_a setn set_b cmpb gate_b cmp_en gate_a clk
     clock clkb rst_e cmp_en rst_a rstn rst_b cmp}
-# Each column's output: the net of its drains, and whether the nMOS drain is on it too.
+# Output net, and whether the nMOS drain is on it
 set output_net {swd1 {swap_b 1} swd2 {swap_d 1} set_a {cmp 0} set_b {cmp 1}
     gate_b {clkb 0} gate_a {clkb 1} clock {clkg 1} rst_e {cmpb 0} rst_a {cmpb 0} rst_b {cmpb 1}}
 set vss_source {swd1 swd2 set_a gate_b clock rst_e}
@@ -514,7 +494,7 @@ foreach {col p wp n wn} $columns {
     if {$col in $vss_source} {
         strip_to_ring $n [lindex [strips $t $n] 0] bottom
     } else {
-        # series nMOS: the source joins the drain of the column before on metal1
+        # Series nMOS: metal1 crosses the two rings' sides, which carry no metal1.
         lassign [lindex [strips $t $previous] 1] x1 y11 y12
         lassign [lindex [strips $t $n] 0] x2 y21 y22
         hwire metal1 [expr {(max($y11, $y21) + min($y12, $y22)) / 2.0}] $x1 $x2 0.23
@@ -522,14 +502,14 @@ foreach {col p wp n wn} $columns {
     set previous $n
 }
 
-# Clock root: the inverter's drains down to the middle of the clock bar
+# Clock root on the axis
 set y_root [expr {$y_clock + 0.8}]
 vwire metal3 $x_root $y_root $y_root_top
 via2 $x_root $y_root
 hwire metal2 $y_root 0 $x_root
 vwire metal2 0 $y_root $y_clock
 
-# Edge columns into the channel
+# Edge columns
 foreach {net x y_from} [list setn $x_setn [strip_mid_y xbuf_nn2 0] rstn $x_rstn [strip_mid_y xbuf_np2 1] \
         swap_b $x_swap_b $y_swap_b swap_d $x_swap_d $y_swap_d] {
     vwire metal3 $x $y_from $logic_track($net)
@@ -544,7 +524,6 @@ foreach net {cmp cmp_en clk swap cmpb clkb swap_b swap_d setn rstn} {
 }
 
 # SUPPLIES
-# Metal1 rails on the ring edges of each row, out to the straps on the left edge.
 set x_right [lindex [ring xbuf_pp2] 2]
 set y_logic_top 0
 foreach {col p wp n wn} $columns {
@@ -556,11 +535,12 @@ foreach y [list $y_n_top $y_ln_top] { hwire metal1 $y $x_vss $x_right 0.23 }
 foreach y [list $y_p0 $y_p_top $y_lp0] { hwire metal1 $y $x_vdd $x_right 0.23 }
 foreach y $vss_rails { stack12 $x_vss $y }
 foreach y $vdd_rails { stack12 $x_vdd $y }
-set y_bottom [expr {$y_port - 0.16}]
-vwire metal3 $x_vss $y_bottom $y_logic_top $strap_w
-vwire metal3 $x_vdd $y_bottom $y_logic_top $strap_w
+foreach x [list $x_vss $x_vdd] {
+    rect metal3 [expr {$x - $strap_w / 2.0}] [expr {$y_port - 0.16}] \
+            [expr {$x + $strap_w / 2.0}] [expr {$y_logic_top + 0.3}]
+}
 
-# Wells over the pMOS rows
+# Wells
 foreach {left right y1 y2} [list xsw_pp xsw_nn 0 $switch_top xbuf_pn2 xbuf_pp2 $y_p0 $y_p_top \
         xswd_p1 xrst_pb $y_lp0 $y_logic_top] {
     rect nwell [expr {[lindex [ring $left] 0] - 0.3}] [expr {$y1 - 0.3}] \
@@ -572,8 +552,10 @@ foreach {left right y1 y2} [list xsw_pp xsw_nn 0 $switch_top xbuf_pn2 xbuf_pp2 $
 port_label inp {*}$port(inp)
 port_label inn {*}$port(inn)
 foreach net {clk cmp_en swap cmp} { port_label $net $x_edge $logic_track($net) }
-port_label vdd $x_vdd $switch_top
-port_label vss $x_vss $pair_y0
+foreach {net x y} [list vdd $x_vdd $switch_top vss $x_vss $pair_y0] {
+    hwire metal2 $y [expr {$x - 0.6}] [expr {$x + 0.6}]
+    port_label $net [expr {$x + 0.4}] $y
+}
 
 save strongarm
 gds write strongarm.gds
