@@ -540,6 +540,13 @@ foreach x [list $x_vss $x_vdd] {
             [expr {$x + $strap_w / 2.0}] [expr {$y_logic_top + 0.3}]
 }
 
+# vdd out to the left edge under the vss strap, beside the crossbar and above the logic channel
+set vdd_out [list [expr {$switch_top / 2.0}] [expr {$y_lp0 + 1.3}]]
+foreach y $vdd_out {
+    rect metal2 $x_edge [expr {$y - $strap_w / 2.0}] [expr {$x_vdd + $strap_w / 2.0}] [expr {$y + $strap_w / 2.0}]
+    foreach dx {-0.5 0 0.5} { via2 [expr {$x_vdd + $dx}] $y }
+}
+
 # Wells
 foreach {left right y1 y2} [list xsw_pp xsw_nn 0 $switch_top xbuf_pn2 xbuf_pp2 $y_p0 $y_p_top \
         xswd_p1 xrst_pb $y_lp0 $y_logic_top] {
@@ -552,10 +559,9 @@ foreach {left right y1 y2} [list xsw_pp xsw_nn 0 $switch_top xbuf_pn2 xbuf_pp2 $
 port_label inp {*}$port(inp)
 port_label inn {*}$port(inn)
 foreach net {clk cmp_en swap cmp} { port_label $net $x_edge $logic_track($net) }
-foreach {net x y} [list vdd $x_vdd $switch_top vss $x_vss $pair_y0] {
-    hwire metal2 $y [expr {$x - 0.6}] [expr {$x + 0.6}]
-    port_label $net [expr {$x + 0.4}] $y
-}
+port_label vdd [expr {$x_edge + 0.2}] [lindex $vdd_out 0]
+hwire metal2 $pair_y0 [expr {$x_vss - 0.6}] [expr {$x_vss + 0.6}]
+port_label vss [expr {$x_vss + 0.4}] $pair_y0
 
 save strongarm
 gds write strongarm.gds
