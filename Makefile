@@ -61,7 +61,7 @@ extract: layout
 	done
 
 layout-png: layout
-	@for block in $(BLOCKS); do \
+	@for block in $(BLOCKS) $(MACRO); do \
 		$(PYTHON_EXE) tools/layout_png.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
 	done
 

@@ -5,7 +5,7 @@ import klayout.lay as lay
 
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/tia_core.gds"
 png = sys.argv[2] if len(sys.argv) > 2 else "doc/tia_core_layout.png"
-width = 800
+longest = 700  # pixels on the longer side
 
 # LAYERS SHOWN
 # GDS layer, datatype, fill colour, dither pattern
@@ -43,5 +43,8 @@ for layer, datatype, colour, pattern in layers:
     view.insert_layer(view.end_layers(), props)
 
 box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
-height = int(width * box.height() / box.width())
+if box.height() > box.width():
+    width, height = int(longest * box.width() / box.height()), longest
+else:
+    width, height = longest, int(longest * box.height() / box.width())
 view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
