@@ -8,7 +8,7 @@ set pair_l 0.75
 set tail_w 1
 set tail_l 0.5
 set latch_n_w 4
-set latch_n_l 1
+set latch_n_l 0.5
 set latch_p_w 3
 set latch_p_l 0.75
 set precharge_w 1

@@ -40,8 +40,8 @@ xin_n3 dinn gn tail vss sky130_fd_pr__nfet_01v8 w=6 nf=1 l=0.75 ad=1.74 as=1.74 
 xin_n4 dinn gn tail vss sky130_fd_pr__nfet_01v8 w=6 nf=1 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches xin_p1
 
 * REGENERATIVE LATCH
-xlat_np outn outp dinp vss sky130_fd_pr__nfet_01v8 w=4 nf=1 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; its threshold mismatch reaches the input at about a sixth, 0.4 mV
-xlat_nn outp outn dinn vss sky130_fd_pr__nfet_01v8 w=4 nf=1 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xlat_np
+xlat_np outn outp dinp vss sky130_fd_pr__nfet_01v8 w=4 nf=1 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; short for regeneration, since l = 1 took the drawn comparator past 5 ns at ss_hot; its threshold mismatch reaches the input at about a sixth, 0.57 mV
+xlat_nn outp outn dinn vss sky130_fd_pr__nfet_01v8 w=4 nf=1 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xlat_np
 xlat_pp outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 nf=1 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; lvt keeps latch gain at ss_cold, where standard Vtn + |Vtp| nears 1.62 V, area for 0.1 mV at the input
 xlat_pn outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 nf=1 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matches xlat_pp
 
