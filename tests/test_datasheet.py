@@ -423,3 +423,52 @@ def test_model_plot_drawn(tmp_path):
     source, reason = datasheet.plot_model(lane, "0000000", tmp_path / "m.png")
     assert (source, reason) == ("model against transistors", None)
     assert 0 < (tmp_path / "m.png").stat().st_size < datasheet.LARGEST_PNG
+
+
+# LANE MACRO
+MACRO_LEF = """MACRO grunion_rx
+  ORIGIN 10.000 5.000 ;
+  SIZE 40.000 BY 30.000 ;
+  PIN inp
+    PORT
+      LAYER met4 ;
+        RECT 1.800 -5.000 2.200 -4.200 ;
+    END
+  END inp
+  PIN vss
+    PORT
+      LAYER met2 ;
+        RECT -10.000 3.000 -9.200 4.000 ;
+    END
+  END vss
+END grunion_rx
+"""
+
+
+class FakeRun:
+    path = "signoff/grunion_rx.toml"
+
+    def __init__(self, figures):
+        self.report = {"figures": figures}
+
+
+def test_macro_pins_and_area(tmp_path):
+    lef = tmp_path / "grunion_rx.lef"
+    lef.write_text(MACRO_LEF)
+    lines = datasheet.macro_section(FakeRun({"grunion_rx.area_um2": 1234.4}), lef)
+    text = "\n".join(lines)
+    assert "40.00 x 30.00 um" in text and "1234 um2" in text
+    assert "| inp | bottom | met4 | 12.00 | 0.40 |" in lines
+    assert "| vss | left | met2 | 0.40 | 8.50 |" in lines
+
+
+def test_macro_without_area_fails(tmp_path):
+    lef = tmp_path / "grunion_rx.lef"
+    lef.write_text(MACRO_LEF)
+    with pytest.raises(SheetError):
+        datasheet.macro_section(FakeRun({}), lef)
+
+
+def test_macro_without_lef_fails(tmp_path):
+    with pytest.raises(SheetError):
+        datasheet.macro_section(FakeRun({"grunion_rx.area_um2": 1.0}), tmp_path / "none.lef")
