@@ -337,3 +337,11 @@ was eased.
      - The chain bench, which starts from power-up, copies ndac onto a replica unit sink and compares its
        current at the first decision with its value at the end of the run.
      - own row dac_settle (at most 0.3%) at the four corners in the CI run named in the README
+   * - 32
+     - The macro's abstract would go unchecked. signoff judges a LEF only when the cell carries a lef key,
+       and no block had one, so a macro handed over with a wrong size, a pin on another net's metal or
+       metal outside every PIN and OBS would pass.
+     - minor
+     - The LEF that Magic writes for the lane macro is the lef key of signoff/grunion_rx.toml. Its pins sit
+       on the boundary in the schematic's order, and the datasheet's pin table is read from it.
+     - signoff's lef check in signoff/grunion_rx.toml, in the CI run named in the README

@@ -325,3 +325,52 @@ through 1.95 us, while the clock edges and the comparator's regeneration already
 matters. At 200 ps (cal) and 50 ps (chain) the same seeds gave the same codes, residuals, bit errors,
 settling and DAC figures in 45% and 43% less time. residual_single, an own row, now takes 4 seeds in CI and
 keeps its 100 in `make montecarlo`, and the unit tests run on every core through pytest-xdist.
+
+## Long DAC input runs in the first drawn DAC
+The first drawing put the steering switches in the driver column, so inp and inn ran about 55 um to the
+axis. Magic's extraction gave them 13.6 and 14.3 fF, 5.5 fF of it between the two, against the 1 fF that the
+schematic had estimated. The switches now sit in a mirrored row under the DAC's top edge, each drain rising
+straight to a short strap, and the inputs carry 3.45 fF each with 0.01 fF between them.
+
+## Systematic offset of the first drawn comparator
+The first drawn comparator had 0.70 mV of offset with no mismatch. It was mirrored about its axis except
+where the cross-coupled outputs swap tracks, and there outn ran wholly on metal 3 and outp on metal 2. The
+extraction gave clkg 0.073 fF more to outn than to outp, from the clock branches beside the metal 3 jog, and
+outp 0.08 fF more to ground. On the schematic 0.1 fF from clkg to outn moves the trip point by 2.2 mV and
+1 fF from outp to ground by -4.1 mV. Now a short metal 3 bridge carries one net over the other, both nets
+carry the same via pads, and grounded metal 3 on both sides shields the crossing from the clock. The offset
+is -0.06 mV at tt on the extraction.
+
+## Drawn comparator past its 5 ns budget
+On its extraction the comparator took 5.65 ns from the clock edge to cmp at ss_hot, against 4.37 ns for the
+schematic. Capacitors added one group at a time to the schematic at the extracted values gave 0.24 ns for
+dinp and dinn (12.4 fF each against 1 fF estimated), 0.23 ns for the latch outputs (10.5 fF against 1 fF)
+and 0.08 ns for the tail and clock, and the rest is the buffers and the SR latch. A 2 um tail brought the
+delay to 4.46 ns but doubled the pair's gate current through the crossbar, so the comp_swap error reached
+0.295 mV at ss_cold against 0.3 mV, and 1.5 um left 4.84 ns. The latch nMOS are now 4/0.5 instead of 4/1,
+which gives 4.49 ns at ss_hot with the tail as it was. Their threshold mismatch reaches the input at about
+0.57 mV instead of 0.4 mV, and the offset sigma at ss_cold went from 1.37 to 1.48 mV over the same ten seeds.
+
+## Bias drawing against DRC and LVS
+The first drafts of the drawn bias shorted ndac to vss, because the DAC reference's metal 1 sheet was sized
+from the wrong strip of its 16-row array. Metal 1 on three sides of that array's ring overlapped contacts at
+its corners (mcon and ct.2), the sheet stood closer than the wide-metal spacing to the strips, risers of pg
+and ng from the two rows stood 0.6 um apart on metal 3, and a gate bar ended 0.01 um into a diode drain. The
+sheet is now sized from the outermost strip and kept 0.36 um from the strips, sources run on metal 2 to the
+bottom rail only, each net's risers share one line, and gate bars reach over the outer strips.
+
+## Planted faults no longer caught once a block is drawn
+The start-up and crossed-bits faults patch the bias's and the DAC's schematics. Once the lane simulates the
+extracted blocks, a patch of the schematic alone changes nothing that is simulated. Each patch now carries
+the same slip into the block's layout script as well (the kick gate strapped to the release gate, which is
+on ng, and the trim3 and trim4 pins labelled on each other's tracks), so layout and schematic still agree in
+LVS and the lane's row sees the fault. The faults build with `make extract`.
+
+## Lane macro against LVS
+The first macro shorted vdd to vss, because both supply spines were metal 4 and every vss stub crossed the
+vdd spine. The vdd spine is now metal 5. The feedback wires then did not reach the outputs: a via4 drawn at
+the 0.8 um cut size gave no cut in the GDS, because Magic draws a contact with its enclosure, and a via4
+painted over a via3 is cut away by it. A via4 is now drawn 1.18 um and steps aside from its via3 on metal 4.
+The core's vss port is labelled on metal 2 with no metal 3 above it, so a metal 3 strap alone was open until
+a via2 joined it, and the comparator's vdd label sits on a metal 2 strap under its vss metal 3 strap, so a
+via3 there shorted the supplies. The comparator's vdd is now taken up outside the block.
