@@ -23,9 +23,9 @@ small SystemVerilog block. Every analog device is a 1.8 V device of the kit.
  beta_bias: Vgs/R current for the tails and the DAC, common-mode references
 ```
 
-The core (both stages, both CMFB amplifiers, Rf, Cc, Rz and the input clamp) is drawn in Magic, and every testbench that holds
-it simulates its extracted netlist. The bias, the trim DAC and the comparator are simulated from their
-schematics.
+Every analog block (the core, the bias, the trim DAC and the comparator) is drawn in Magic, and every
+testbench that holds a block simulates its extracted netlist. The four blocks are also drawn together as one
+macro, grunion_rx, whose extraction sets the top level's wire loads and runs the ac testbench on its own.
 
 ## Blocks
 
@@ -35,10 +35,10 @@ schematics.
 | tia_stage2 | spice/tia_stage2.sp | lvt NMOS pair, res_high_po loads, split tail |
 | cmfb_amp | spice/cmfb_amp.sp | current-mirror OTA with its own dominant-pole MIM |
 | tia_core | spice/tia_core.sp, layout/tia_core.tcl | both stages, both CMFB amplifiers, crossed Rf, Miller Cc with Rz, CM sense resistors, the input clamp and the stage 1 limit; drawn in Magic |
-| beta_bias | spice/beta_bias.sp | NMOS beta multiplier with start-up, which biases a Vgs/R current for the tails, the DAC and the CM references; its loop breaks at vx and vxg |
-| trim_dac | spice/trim_dac.sp | 6-bit binary NMOS sinks steered to inp or inn, own switch drivers, LSB about 0.45 mV at the output |
-| strongarm | spice/strongarm.sp | input crossbar of four 32 um pfet_01v8_lvt switches, StrongARM comparator, NAND SR latch, clock gate |
-| grunion_rx | spice/grunion_rx.sp | analog top; grunion_rx_open brings the four loops out for the loop bench |
+| beta_bias | spice/beta_bias.sp, layout/beta_bias.tcl | NMOS beta multiplier with start-up, which biases a Vgs/R current for the tails, the DAC and the CM references; its loop breaks at vx and vxg; drawn in Magic |
+| trim_dac | spice/trim_dac.sp, layout/trim_dac.tcl | 6-bit binary NMOS sinks steered to inp or inn, own switch drivers, LSB about 0.45 mV at the output; drawn in Magic |
+| strongarm | spice/strongarm.sp, layout/strongarm.tcl | input crossbar of four 32 um pfet_01v8_lvt switches, StrongARM comparator, NAND SR latch, clock gate; drawn in Magic |
+| grunion_rx | spice/grunion_rx.sp, layout/grunion_rx.tcl | analog top with the top-level wire loads; grunion_rx_open brings the four loops out for the loop bench; drawn in Magic as the lane macro |
 | sar_cal | rtl/sar_cal.sv | 6-bit SAR search once after reset, after a settling wait, run a second time with the comparator inputs swapped |
 
 Every resistor is one of the kit's fixed-width res_high_po devices. Rf, the loads, the bias resistors and the
@@ -47,22 +47,81 @@ replica references share the 2.85 um width, so their ratios track. Every MOSFET 
 The benches are plain ngspice decks in benches/. The SAR logic runs in them as RTL in Icarus through d_cosim
 (rtl/sar_cal_cosim.sv, benches/sar_cosim.inc). Scripts in tools/ turn the waveforms and logs of the chain,
 loop, hd3 and levels benches into figures, and tests/ holds their tests and the planted faults. The levels
-bench reads each core device's saturation margin from a one-finger replica biased at that device's node
-voltages, because the extracted core's devices are renumbered.
+bench reads each core, bias and DAC device's saturation margin from a one-finger replica biased at that
+device's node voltages, and the start-up bench reads the bias current in a buffered copy of its unit,
+because extracted devices are renumbered.
 
 ## Layout
 
+![grunion_rx layout](grunion_rx_layout.png)
+
+Every analog block is drawn by one Magic script in layout/ from the kit's device generators, and
+layout/grunion_rx.tcl places the four blocks and wires them into the lane macro. `make layout` draws them
+all into build/layout, and Magic writes the macro's LEF abstract there too. The pictures are made by
+tools/layout_png.py from the GDS that `make layout` builds (`make layout-png`).
+
+The macro has the core on its axis, the trim DAC under it and the comparator over it, with the bias on the
+left. The DAC's drains rise to the core's inputs as two short mirrored metal 3 straps, and the input pins
+drop from there over the DAC to the bottom edge on metal 4. Each feedback resistor's far end meets its
+output over the core on metal 5, and the outputs rise on metal 3 beside the comparator to the top edge,
+with a mirrored metal 4 jog to the comparator's inputs. The bias nets leave the bias on their own metal 3
+columns and cross to their core ports on metal 4, and the common-mode loops close on metal 4 over the core.
+The supplies run in two 4 um spines on the left edge, vss on metal 4 and vdd on metal 5, with a stub to
+each block, and the code and the comparator's control pins leave on metal 2 on the same edge. The Results
+give the macro's size, area and pins from its LEF.
+
 ![tia_core layout](tia_core_layout.png)
 
-layout/tia_core.tcl draws the core from the kit's device generators in Magic, 133 x 123 um. The floorplan is
-mirrored about the vertical axis, with the inputs and the feedback ports at the bottom and the outputs at the
-top. From the bottom the rows are the stage 1 loads interleaved with the Rf units, the stage 1 pair, the
-degeneration resistors, the two tails, the stage 2 pair and the stage 2 loads with Rz. The input clamp sits above the inner Rf units, mirrored like the rest, and the
-stage 1 limit's two devices sit at the ends of the stage 1 pair's first row. Both pairs are
+layout/tia_core.tcl draws the core, 133 x 123 um. The floorplan is mirrored about the vertical axis, with the
+inputs and the feedback ports at the bottom and the outputs at the top. From the bottom the rows are the stage
+1 loads interleaved with the Rf units, the stage 1 pair, the degeneration resistors, the two tails, the stage
+2 pair and the stage 2 loads with Rz. The input clamp sits above the inner Rf units, mirrored like the rest,
+and the stage 1 limit's two devices sit at the ends of the stage 1 pair's first row. Both pairs are
 common-centroid in two rows (A B over B A) with a dummy finger at each end, and the resistor rows end in
 dummies. The Cc MIMs sit mirrored in the top corners, and the two CMFB amplifiers with their MIMs in the side
-columns beside the tails. Every tap ring joins the one vss port. The picture is made by tools/layout_png.py
-from the GDS that `make layout` builds.
+columns beside the tails. Every tap ring joins the one vss port.
+
+![strongarm layout](strongarm_layout.png)
+
+layout/strongarm.tcl draws the comparator, 35.4 x 49.7 um, mirrored about the axis of its input pair. The
+crossbar is one row at the bottom, xsw_pp xsw_pn | xsw_np xsw_nn, so that the two switches that conduct in
+each swap state are mirror images. The pair is one row, D A B B A | B A A B D, common-centroid with dummies
+at the ends. The latch, the precharge devices and the buffers are mirrored about the same axis, and the tail
+is turned so that its two gate contacts face two mirrored branches of the clock. Where the pair's gates,
+drains and the latch outputs change sides at the axis, both nets carry the same via pads and the crossing
+is shielded from the clock by grounded metal 3. The SR latch, the clock gate and the swap inverters sit in a
+logic strip at the top, and the supply straps run up the left edge.
+
+![trim_dac layout](trim_dac_layout.png)
+
+layout/trim_dac.tcl draws the DAC, 112.9 x 44.5 um. Its 63 unit sinks form one array of 7 by 9 with bit 0
+at the centre, and every other unit has a partner of the same bit mirrored through the centre, so each bit's
+centroid is the centre. The array map spreads each bit from the middle to the rim:
+
+```
+5455354
+5355453
+5454254
+5145552
+5430345
+2555415
+4524545
+3545535
+4535545
+```
+
+A ring of 36 tied-off dummies surrounds the array. The steering switches stand in a mirrored row under the
+top edge, bit 5 innermost, with the inn switches on the left, and their drivers form a column on the left.
+
+![beta_bias layout](beta_bias_layout.png)
+
+layout/beta_bias.tcl draws the bias, 79.8 x 91.1 um. Its resistors are series units of the core's own load
+resistors: the Vgs resistor is 28 units and the stage 2 replica 19 units of the 8.44 um stage 2 load, the
+stage 1 replica 13 units of the 15.65 um stage 1 load, and the beta multiplier's resistor two stage 1 units
+and one stage 2 unit, so each replica matches its load, ends included. The mirrors are common-centroid rows
+of one-finger units, the pg group (xp5 xp1 xp2 xp5 xp5 xp2 xp1 xp5) and the pr group (xp6 xp3 xp6 xp3 xp4
+xp3 xp6 xp3 xp6), over the nMOS row with the K = 1 : 4 pair interleaved (xm2 xm2 xm1 xm2 xm2). The 32 DAC
+reference units and the MIM stand in a column on the right, by the ports.
 
 ## Ports
 
@@ -305,13 +364,16 @@ bold, and the source of the figure:
 
 | source | what was simulated |
 |---|---|
-| extracted layout | the drawn core from its Magic extraction (capacitance only), with the bias, the DAC and the comparator as schematics |
+| extracted layout | every drawn block from its own Magic extraction (capacitance only), with the top-level wires as loads taken from the macro's extraction; in the macro's configuration, the whole lane extracted as one cell |
 | schematic | a testbench that holds no drawn block, such as the comparator's own |
 | model | the real-number model, alone or against the transistors |
 | routed layout | sar_cal after the stock OpenROAD flow |
 
-The lane and the crossings take the extraction with each device's fingers joined back into one instance, as
-in the schematic. The core's own configuration simulates Magic's extraction as written.
+The lane and the crossings take each block's extraction with each device's fingers joined back into one
+instance, as in the schematic. At 3c21a51, before the comparator was drawn, that ran the ac bench within
+0.1 MHz of Magic's extraction as written at ss_hot and ff_cold. Each block's own configuration and the macro's simulate Magic's extraction as written.
+The top-level wire loads in spice/grunion_rx.sp are the macro's extracted capacitance on each net less what
+the blocks' own extractions hold, from tools/wire_loads.py, with coupling counted as load to vss.
 
 Rows marked own are the project's, beside the specification's. Stretch rows are printed and gate nothing.
 Mismatch rows run fixed seeds at each corner and give the worst seed, or the statistic that the row names.
