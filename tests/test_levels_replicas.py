@@ -13,6 +13,10 @@ COPIES = {
     "xr_c1o": ("cmfb_amp.sp", "xpo"), "xr_c1m": ("cmfb_amp.sp", "xpm"), "xr_c1n": ("cmfb_amp.sp", "xno"),
     "xr_c2t": ("cmfb_amp.sp", "xmt"), "xr_c2a": ("cmfb_amp.sp", "xma"), "xr_c2b": ("cmfb_amp.sp", "xmb"),
     "xr_c2o": ("cmfb_amp.sp", "xpo"), "xr_c2m": ("cmfb_amp.sp", "xpm"), "xr_c2n": ("cmfb_amp.sp", "xno"),
+    "xr_bm2": ("beta_bias.sp", "xm2"), "xr_bn1": ("beta_bias.sp", "xn1"), "xr_bn2": ("beta_bias.sp", "xn2"),
+    "xr_bm5": ("beta_bias.sp", "xm5"), "xr_bm6": ("beta_bias.sp", "xm6"), "xr_bp2": ("beta_bias.sp", "xp2"),
+    "xr_bp3": ("beta_bias.sp", "xp3"), "xr_bp4": ("beta_bias.sp", "xp4"), "xr_bp5": ("beta_bias.sp", "xp5"),
+    "xr_du5": ("trim_dac.sp", "xunit5_1"), "xr_ds5": ("trim_dac.sp", "xsw5_p"),
 }
 
 

@@ -148,9 +148,9 @@ its harmonics, which sit 55 dB below the fundamental.
 ## Commands
 
 ```
-make             # SAR logic for d_cosim, the chain pattern, the core's layout and its extraction
-make layout      # draws tia_core into build/layout (.mag and GDS)
-make layout-png  # redraws doc/tia_core_layout.png from that GDS ($PYTHON_EXE with the klayout module)
+make             # SAR logic for d_cosim, the chain pattern, every block's layout and extraction
+make layout      # draws the four blocks and the lane macro into build/layout (.mag, GDS, the macro's LEF)
+make layout-png  # redraws doc/*_layout.png from those GDS ($PYTHON_EXE with the klayout module)
 make chain       # the whole lane at tt: calibration code, residual offset, bit errors
 make flow        # sar_cal through the stock OpenROAD flow into build/flow, with its slack and violations
 make eye         # the model's eye opening at three time steps, in a chip-style testbench
