@@ -101,11 +101,20 @@ TEST_JOBS ?= 8
 unit: all
 	$(PYTHON) -m pytest -q -n $(TEST_JOBS) tests
 
+# The lane's configuration takes every core by itself. The others are small, so they run side by
+# side after it, and their logs are printed in turn once all have ended.
+LANE_CONFIG := signoff/grunion.toml
 signoff: all
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+	@echo "== signoff run $(LANE_CONFIG)"
+	@$(SIGNOFF) run $(LANE_CONFIG)
+	@pids=""; for config in $(filter-out $(LANE_CONFIG),$(CONFIGS)); do \
+		$(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(filter-out $(LANE_CONFIG),$(CONFIGS)); do \
+		echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"
