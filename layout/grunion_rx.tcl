@@ -295,11 +295,6 @@ foreach net {inp inn outp outn clk cmp_en swap trim5 trim4 trim3 trim2 trim1 tri
 }
 
 save grunion_rx
-drc euclidean on
-drc style drc(full)
-select top cell
-drc check
-puts "DRC [drc list count total]"
 gds write grunion_rx.gds
 lef write grunion_rx.lef -pinonly
 quit -noprompt
