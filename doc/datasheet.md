@@ -185,31 +185,35 @@ startup and overload testbenches:
 
 `make crossings` sweeps every crossing of the five process corners, the three passive corners, both supply
 ends and both temperature ends (60 in all) outside CI, with the levels, ac, loop, startup, overload and
-comparator testbenches. Its last run was `signoff run build/crossings.toml -j 5` at commit 02f5965, whose
-design is that of db417c0, on the extracted core. It took 33 minutes on 5 cores while a mismatch sweep used
-the other 3, and ended in SIGNOFF OPEN: the two overload pin rows are missed at the 1.98 V crossings and stand
-in the pending list (see Input overload). The worst of each row over the 60 crossings:
+comparator testbenches. Its last run was `signoff run build/crossings.toml -j 4` at commit fbb3cc8, whose
+design is that of the CI run named in the Results, with every block simulated from its extracted layout. It
+took 42.7 minutes on 4 cores while other runs used the rest, and ended in SIGNOFF OPEN: the two overload pin
+rows are missed at the 1.98 V crossings and stand in the pending list (see Input overload). The worst of each
+row over the 60 crossings:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| saturation margin | >= 50 mV | 59.8 mV | fs, 1.62 V, 85 C, low |
-| transimpedance | >= 68 dBohm | 68.54 dBohm | ss, 1.62 V, -40 C, low |
-| bandwidth | >= 250 MHz | 267.3 MHz | sf, 1.62 V, 85 C, high |
-| pm_main | >= 50 deg | 53.3 deg | fs, 1.98 V, -40 C, low |
-| pm_cmfb1, pm_cmfb2 | >= 50 deg | 64.5, 74.1 deg | fs, 1.98 V, -40 C, high |
-| pm_bias | >= 50 deg | 69.3 deg | ff, 1.98 V, 85 C, low |
-| CMFB levels | <= 10 mV | 1.08 mV | fs, 1.98 V, 85 C, low |
-| comparator systematic offset | within 2 mV | 0.002 mV | every crossing |
+| saturation margin | >= 50 mV | 59.7 mV | fs, 1.62 V, 85 C, low |
+| transimpedance | >= 68 dBohm | 68.55 dBohm | ss, 1.62 V, -40 C, low |
+| bandwidth | >= 250 MHz | 266.4 MHz | sf, 1.62 V, 85 C, high |
+| pm_main | >= 50 deg | 52.9 deg | fs, 1.98 V, -40 C, low |
+| pm_cmfb1, pm_cmfb2 | >= 50 deg | 64.3, 73.6 deg | fs, 1.98 V, -40 C, high |
+| pm_bias | >= 50 deg | 69.2 deg | ff, 1.98 V, 85 C, low |
+| CMFB levels | <= 10 mV | 1.09 mV | fs, 1.98 V, 85 C, high |
+| comparator systematic offset | within 2 mV | -0.053 mV | sf, 1.98 V, 85 C, low |
 | startup | started | started | every crossing |
-| overload_reversal (own) | >= 0 mV | 26.5 mV | ss, 1.62 V, -40 C, low |
-| overload_fold (own) | >= 60% | 63.9% | ss, 1.62 V, 85 C, high |
-| overload_pin_high (own) | <= 1.98 V | 2.045 V, missed at 27 crossings | ss, 1.98 V, 85 C, high |
-| overload_dc_pin_high (own) | <= 1.98 V | 2.041 V, missed at 26 crossings | ss, 1.98 V, 85 C, high |
-| overload_pin_low, overload_dc_pin_low (own) | >= -0.3 V | 0.670, 0.710 V | fs, 1.62 V, -40 C, low |
-| overload_recovery (own) | <= 10 ns | 8.25 ns | ss, 1.62 V, 85 C, high |
+| overload_reversal (own) | >= 0 mV | 26.4 mV | ss, 1.62 V, -40 C, low |
+| overload_fold (own) | >= 60% | 64.3% | ss, 1.62 V, 85 C, high |
+| overload_pin_high (own) | <= 1.98 V | 2.042 V, missed at 26 crossings | ss, 1.98 V, 85 C, high |
+| overload_dc_pin_high (own) | <= 1.98 V | 2.038 V, missed at 25 crossings | ss, 1.98 V, 85 C, high |
+| overload_pin_low, overload_dc_pin_low (own) | >= -0.3 V | 0.668, 0.707 V | fs, 1.62 V, -40 C, low |
+| overload_recovery (own) | <= 10 ns | 8.32 ns | ss, 1.62 V, 85 C, high |
 
-An earlier run of the overload bench at the crossings, with 3 cores while other runs shared the machine, gave
-the same figures but ran out of its time limit at sf, 1.98 V, -40 C, high, and was run again as above.
+Against the run of 02f5965, where only the core was drawn, the worst figures moved by little: the bandwidth
+by -0.9 MHz, pm_main by -0.4 degrees and the saturation margin by -0.1 mV, from the drawn DAC's and
+comparator's loads on the inputs and outputs and the top level's extracted wire loads, and the comparator's
+systematic offset from 0.002 mV to -0.053 mV, the drawn comparator's own (see its row in the Results). The
+overload pin rows are missed at one crossing fewer each and by 3 to 4 mV less.
 
 
 ## Calibration
@@ -349,11 +353,11 @@ The overload bench also runs in crossed.toml and in `make crossings` with the sa
 
 Note that the pins are not held within 1.98 V at the 1.98 V crossings. There the highest pin is inp during
 the 2 mA input, DC or pulsed, not the overshoot: no DC current flows in Rf, so the inputs sit at the output
-common mode, vdd - 0.42 V, and the clamp's drop at 2 mA (0.86 to 0.97 V) splits about it. `make crossings`
-found inp above 1.98 V at 26 of the 30 crossings at 1.98 V over the DC sweep, up to 2.041 V at ss, 85 C, high
-resistors, and at tt_cold_rlow of crossed.toml (1.984 V). A wider clamp or one with its body on its source
-lowers it, but on the schematic each change that comes near 1.98 V costs about 17 MHz at ss_hot, which the
-extracted lane (271.7 MHz) does not have above the 250 MHz limit. The rows stand in the pending list, and
+common mode, vdd - 0.42 V, and the clamp's drop at 2 mA (0.86 to 0.97 V) splits about it. The last `make
+crossings`, on the drawn blocks, found inp above 1.98 V at 25 of the 30 crossings at 1.98 V over the DC sweep,
+up to 2.038 V at ss, 85 C, high resistors, and crossed.toml finds it at tt_cold_rlow. A wider clamp or one
+with its body on its source lowers it, but on the schematic each change that comes near 1.98 V costs about
+17 MHz at ss_hot, which the extracted lane (about 271 MHz) does not have above the 250 MHz limit. The rows stand in the pending list, and
 doc/failures.md gives the three attempts.
 
 ## Results
@@ -365,7 +369,7 @@ bold, and the source of the figure:
 | source | what was simulated |
 |---|---|
 | extracted layout | every drawn block from its own Magic extraction (capacitance only), with the top-level wires as loads taken from the macro's extraction; in the macro's configuration, the whole lane extracted as one cell |
-| schematic | a testbench that holds no drawn block, such as the comparator's own |
+| schematic | a testbench that holds no drawn block |
 | model | the real-number model, alone or against the transistors |
 | routed layout | sar_cal after the stock OpenROAD flow |
 
