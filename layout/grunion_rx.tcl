@@ -232,28 +232,21 @@ lassign [column vx 0] x y1
 lassign [column vxg 0] x y2
 vwire metal3 $x $y1 $y2
 
-lassign [column vref1 1] x y
-lassign [pin tia_core vref1] x_core y_core
-vwire metal3 $x $y $y_core
-via3 $x $y_core
-hwire metal4 $y_core $x $x_core
-stack23 $x_core $y_core
+# A bias net crosses on metal 4 at y_track and drops to its core port.
+proc to_core {net index y_track} {
+    lassign [column $net $index] x y
+    lassign [pin tia_core $net] x_core y_core
+    vwire metal3 $x $y $y_track
+    via3 $x $y_track
+    hwire metal4 $y_track $x $x_core
+    vwire metal4 $x_core $y_track $y_core
+    stack23 $x_core $y_core
+}
 
-set y_vref2 [expr {$y_core + 2.1}]
-lassign [column vref2 2] x y
-lassign [pin tia_core vref2] x_core y_core
-vwire metal3 $x $y $y_vref2
-via3 $x $y_vref2
-hwire metal4 $y_vref2 $x $x_core
-vwire metal4 $x_core $y_vref2 $y_core
-stack23 $x_core $y_core
-
-lassign [column nbias 3] x y
-lassign [pin tia_core nbias] x_core y_core
-vwire metal3 $x $y $y_core
-via3 $x $y_core
-hwire metal4 $y_core $x $x_core
-stack23 $x_core $y_core
+# vref2 crosses the whole core, so it keeps clear of vref1's track, which ends at vref1's port.
+to_core vref1 1 [lindex [pin tia_core vref1] 1]
+to_core vref2 2 [expr {[lindex [pin tia_core vref2] 1] + 2.1}]
+to_core nbias 3 [lindex [pin tia_core nbias] 1]
 
 lassign [column ndac 4] x y
 lassign [pin trim_dac ndac] x_dac y_dac
