@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -59,3 +60,33 @@ def run_deck(folder, deck, timeout=120):
     result = subprocess.run(["ngspice", "-b", "header.sp", str(deck)], cwd=folder,
                             capture_output=True, text=True, timeout=timeout)
     return result.returncode, result.stdout + result.stderr
+
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S*)\s*$", re.M)
+ERROR_LINE = r"^\s*error.*$"
+
+
+def read_figures(returncode, text, names, failure, error=ERROR_LINE):
+    """Each of names printed once as 'name = number' in an ngspice log. An error line, a
+    non-zero exit, a repeated, missing, unparsed or non-finite figure raises failure."""
+    found = re.search(error, text, re.I | re.M)
+    if found:
+        raise failure(found[0].strip())
+    if returncode != 0:
+        raise failure(f"ngspice exit code {returncode}")
+    figures = {}
+    for name, value in FIGURE.findall(text):
+        if name not in names:
+            continue
+        if name in figures:
+            raise failure(f"{name} printed twice")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise failure(f"{name} is not a number: {value}") from None
+        if not math.isfinite(figures[name]):
+            raise failure(f"{name} is {value}")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise failure(f"missing {', '.join(missing)}")
+    return figures

@@ -1,17 +1,15 @@
-import re
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from spice_runner import ROOT, deck_folder, run_deck, variant
+from spice_runner import ROOT, deck_folder, read_figures, run_deck, variant
 
 BENCH = ROOT / "benches" / "bias_startup.sp"
 STANDIN = ROOT / "tests" / "cases" / "bias_standin.sp"
 CONFIG = ROOT / "signoff" / "beta_bias.toml"
 CELL_INCLUDE = ".include ../spice/beta_bias.sp"
 FIGURES = ["bias_ua", "bias_min_ua", "dac_unit_na", "vref1_v", "vref2_v"]
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S*)\s*$", re.M)
 
 # The stand-in's currents and levels at the bench's 1.8 V
 KNOWN = {"bias_ua": 20.0, "bias_min_ua": 20.0, "dac_unit_na": 150.0, "vref1_v": 1.3, "vref2_v": 1.4}
@@ -24,25 +22,7 @@ class StartupFailed(Exception):
 
 
 def figures_from_log(returncode, text):
-    error = re.search(r"^\s*error.*$|^.*\bfailed!?\s*$", text, re.I | re.M)
-    if error:
-        raise StartupFailed(error[0].strip())
-    if returncode != 0:
-        raise StartupFailed(f"ngspice exit code {returncode}")
-    found = {}
-    for name, value in FIGURE.findall(text):
-        if name not in FIGURES:
-            continue
-        if name in found:
-            raise StartupFailed(f"{name} printed twice")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise StartupFailed(f"{name} is not a number: {value}") from None
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise StartupFailed(f"missing {', '.join(missing)}")
-    return found
+    return read_figures(returncode, text, FIGURES, StartupFailed, error=r"^\s*error.*$|^.*\bfailed!?\s*$")
 
 
 def startup_limit():

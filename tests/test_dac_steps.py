@@ -1,9 +1,6 @@
-import math
-import re
-
 import pytest
 
-from spice_runner import ROOT, deck_folder, run_deck, variant
+from spice_runner import ROOT, deck_folder, read_figures, run_deck, variant
 
 BENCH = ROOT / "benches" / "dac_steps.sp"
 KNOWN = ROOT / "tests" / "cases" / "dac_steps_known.sp"
@@ -18,23 +15,7 @@ class StepsFailed(Exception):
 
 
 def figures_from_log(returncode, text):
-    if returncode != 0:
-        raise StepsFailed(f"ngspice exit code {returncode}")
-    if re.search(r"^\s*error", text, re.I | re.M):
-        raise StepsFailed("ngspice reported an error")
-    figures = {}
-    for name in NAMES:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
-        if len(found) != 1:
-            raise StepsFailed(f"{len(found)} {name} lines")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise StepsFailed(f"{name} is not a number: {found[0]}") from None
-        if not math.isfinite(value):
-            raise StepsFailed(f"{name} is {found[0]}")
-        figures[name] = value
-    return figures
+    return read_figures(returncode, text, NAMES, StepsFailed)
 
 
 # REFERENCE ARITHMETIC
