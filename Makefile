@@ -37,18 +37,13 @@ MACRO := grunion_rx
 
 layout:
 	rm -rf build/layout && mkdir -p build
-	@for block in $(BLOCKS); do \
+	@for block in $(BLOCKS) $(MACRO); do \
 		echo "== drawing $$block"; \
 		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl < /dev/null > build/$$block.magic.log 2>&1 \
 			|| { cat build/$$block.magic.log; exit 1; }; \
 		test -f build/layout/$$block.gds || { cat build/$$block.magic.log; exit 1; }; \
 	done
-	@if [ -f layout/$(MACRO).tcl ]; then \
-		echo "== drawing $(MACRO)"; \
-		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$(MACRO).tcl < /dev/null > build/$(MACRO).magic.log 2>&1 \
-			&& test -f build/layout/$(MACRO).gds -a -f build/layout/$(MACRO).lef \
-			|| { cat build/$(MACRO).magic.log; exit 1; }; \
-	fi
+	test -f build/layout/$(MACRO).lef
 	@mkdir -p build/lvs
 	sed -e '/^cwire_/d' -e '/^\.include/d' spice/$(MACRO).sp > build/lvs/$(MACRO).sp
 

@@ -119,6 +119,14 @@ proc spine_tap {net y} {
     if {$net eq "vdd"} { via4 $::x_vdd $y }
 }
 
+# A logic net runs on metal 2 from its block's pin to a pin on the left edge.
+proc to_left_edge {cell net} {
+    global x_boundary pin_at
+    lassign [pin $cell $net] x y
+    rect metal2 $x_boundary [expr {$y - 0.16}] $x [expr {$y + 0.16}]
+    set pin_at($net) [list metal2 $x_boundary [expr {$y - 0.16}] [expr {$x_boundary + 0.8}] [expr {$y + 0.16}]]
+}
+
 # INPUTS
 # The DAC drains rise to the core's inputs as mirrored straps, and each pin strap drops from
 # there over the DAC to the bottom edge on metal 4.
@@ -168,17 +176,13 @@ hwire metal4 $y_vss $x_vss $x 1.2
 # DAC SUPPLY AND CODE
 foreach {net x_spine} [list vdd $x_vdd vss $x_vss] {
     lassign [pin trim_dac $net] x y
-    set x_tap [expr {$x_spine + 3.5}]
+    set x_tap [expr {$x_spine + $spine_w / 2.0 + 1.5}]
     hwire metal2 $y $x_tap $x 1.6
     foreach dy {-0.5 0 0.5} { stack23 $x_tap [expr {$y + $dy}] }
     hwire metal4 $y $x_spine $x_tap 1.2
     spine_tap $net $y
 }
-foreach net {trim5 trim4 trim3 trim2 trim1 trim0} {
-    lassign [pin trim_dac $net] x y
-    rect metal2 $x_boundary [expr {$y - 0.16}] $x [expr {$y + 0.16}]
-    set pin_at($net) [list metal2 $x_boundary [expr {$y - 0.16}] [expr {$x_boundary + 0.8}] [expr {$y + 0.16}]]
-}
+foreach net {trim5 trim4 trim3 trim2 trim1 trim0} { to_left_edge trim_dac $net }
 
 # OUTPUTS TO THE COMPARATOR
 # Each output rises beside the comparator to the top edge, and a mirrored metal 4 jog in the
@@ -198,11 +202,7 @@ foreach {net input} {outp inp outn inn} {
 }
 
 # COMPARATOR CONTROL AND SUPPLY
-foreach net {clk cmp_en swap cmp} {
-    lassign [pin strongarm $net] x y
-    rect metal2 $x_boundary [expr {$y - 0.16}] $x [expr {$y + 0.16}]
-    set pin_at($net) [list metal2 $x_boundary [expr {$y - 0.16}] [expr {$x_boundary + 0.8}] [expr {$y + 0.16}]]
-}
+foreach net {clk cmp_en swap cmp} { to_left_edge strongarm $net }
 # The comparator's vdd strap reaches its left edge on metal 2 under its vss strap, so vdd is
 # taken up to metal 4 just outside the block, and vss straight from its metal 3 strap.
 lassign [pin strongarm vdd] x y
